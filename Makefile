@@ -1,0 +1,52 @@
+# MCML slice library
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+CELLS := mcml_buf_1
+BUILD := build
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SLICE := $(wildcard tcl/slice/*.tcl)
+LOOP := $(wildcard tcl/loop/*.tcl)
+
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
+CDL := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).cdl)
+
+.PHONY: all views test clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: $(GDS) $(LEF) $(CDL)
+
+# Draw a slice and write its GDS and LEF in batch Magic
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/$$*/$$*.tcl $(SLICE)
+	@mkdir -p $(BUILD)/log
+	MCML_CELL=$* MCML_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) \
+		tcl/slice/build.tcl < /dev/null > $(BUILD)/log/$*.magic.log 2>&1 \
+		|| { cat $(BUILD)/log/$*.magic.log; exit 1; }
+	@grep -E '^built ' $(BUILD)/log/$*.magic.log
+	@test -s $(BUILD)/gds/$*.gds && test -s $(BUILD)/lef/$*.lef
+
+# Write a cell's CDL from its parameters
+$(BUILD)/cells/%.cdl: cells/%.tcl $(SLICE) $(LOOP)
+	tclsh tcl/loop/write_cdl.tcl $< $@
+
+# Copy freshly built LEF and CDL over the committed views
+views: all
+	for c in $(CELLS); do \
+		cp $(BUILD)/lef/$$c.lef lef/$$c.lef; \
+		cp $(BUILD)/cells/$$c/$$c.cdl cells/$$c/$$c.cdl; \
+	done
+
+# Time one stage of the tests
+stage = start=$$(date +%s); $(2); status=$$?; \
+	echo "== stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Run the suites, then sign-off
+test: all
+	@$(call stage,suites,tclsh tests/all.tcl)
+	@$(call stage,signoff,signoff run signoff/mcml.toml)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,112 @@
+Design review
+=============
+
+This table keeps the findings of the design review of the plan and the cases of its second review, with the test or run that covers each one in this repository. A row whose test or run does not exist yet names its key in ``signoff/pending``, where it stays until the covering part is built.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 22 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending key
+   * - 1
+     - Cells sized one at a time cannot share one replica bias, and a buffer with another load or tail swings from 0.11 V to 1.04 V.
+     - high
+     - One library unit (load, tail, unit current) in ``tcl/slice/unit.tcl``, and every cell built from whole units.
+     - The swing and ``loop_error_pct`` rows, and ``tests/loop.test``.
+     - ``mcml:spec:buf_swing_*``, ``mcml:spec:*_loop``, ``plan:test:loop``
+   * - 2
+     - A single-level replica overstates the swing of two-level cells, so an AND2 swings 0.321 V at tt with the replica 10 % low.
+     - medium
+     - A two-level replica, a bias swing error of at most 5 %, and swing taken over every input vector.
+     - The ``bias_swing`` row and the swing rows of the AND2, XOR2 and latch.
+     - ``mcml:spec:bias_*``, ``mcml:spec:and2_*``, ``mcml:spec:xor2_*``, ``mcml:spec:dlat_*``
+   * - 3
+     - The latch wakes holding D rather than its stored state.
+     - high
+     - The latch is modelled as open while asleep. Case 2 of the second review asks for more.
+     - The latch's logic and arcs checks, and the demonstrator's wake-up sequence.
+     - ``plan:cell:mcml_dlat_1``, ``review:2.2``
+   * - 4
+     - A waking group pushes about 180 fC into VRFP and drives the swing above the ceiling for about 18 ns.
+     - medium
+     - One bias cell a sleep group, at most 64 unit load pairs a group, phase margin at both ends, and a group wake-up row.
+     - The ``bias_group_wake``, ``bias_stability_small`` and ``bias_stability_large`` rows.
+     - ``mcml:spec:bias_*``
+   * - 5
+     - The sleep ratio is 4.3e-4 to 6.0e-4 at ff, 1.32 V and 125 °C.
+     - medium
+     - The limit of 1e-4 holds at tt and ss, and the loop's filter holds 5e-4 at ff_hot.
+     - The sleep rows, and the ff_hot case of ``tests/limits.test``.
+     - ``mcml:spec:buf_sleep``, ``plan:test:limits``, ``plan:corner:ff_hot``
+   * - 6
+     - The swing ceiling would block the MCML-to-CMOS converter, whose output is rail to rail.
+     - medium
+     - Swing rows only for cells with MCML outputs.
+     - The locked limits file, which has no swing row for ``m2c``, and the converter's logic check.
+     - ``plan:cell:mcml_m2c_1``
+   * - 7
+     - The datasheet needs figures that no specification row measured.
+     - medium
+     - The stretch rows ``tail_ua``, ``sleep_na``, ``delay_ps`` and ``toggle_ghz``.
+     - The datasheet writer, which must fail on a missing figure.
+     - ``plan:view:datasheet``
+   * - 8
+     - Characterisation at 7 by 7 points did not fit its CI stage.
+     - high
+     - 5 by 5 tables, one ngspice session an arc, 64 demonstrator vectors a corner, and stage times printed.
+     - ``.ci/run`` prints the time of each stage. ``doc/ci.rst`` is still to come.
+     - ``plan:doc:ci_times``
+   * - 9
+     - Rebuilding the loop's outputs would need the whole sweep in CI.
+     - high
+     - The layout source is committed, and ``make`` writes the CDL again from its parameters.
+     - The ``[[rebuilt]]`` entries for the LEF and the CDL of ``mcml_buf_1``, which pass in the CI run of the first issue.
+     - none
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan and the specification. Each concerns a part that is not built yet, so none was simulated, and each rule below is the description that the part must meet when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Pending key
+   * - 2.1
+     - An awake MCML-to-CMOS converter driven by a sleeping group sees both inputs near VSS, and its CMOS output is undefined.
+     - high
+     - Every MCML-to-CMOS converter is in the same sleep group, on the same SLEEPB, as the cell that drives it. The demonstrator's bench must show it with one group asleep.
+     - ``review:2.1``
+   * - 2.2
+     - A latch fed by its own group wakes with no valid D, but the model wakes with a definite value, so feedback state such as a ring counter passes in simulation.
+     - high
+     - The latch's model holds its state unknown (X) from SLEEPB falling until CK is high with valid D. The datasheet says that feedback state needs a reset after wake-up.
+     - ``review:2.2``
+   * - 2.3
+     - ``bias.wake_ns`` names no load. The 10 µA reference needs about 58 ns to raise 1.28 pF of tail gates by 0.45 V, against about 1 ns with one cell.
+     - medium
+     - ``bias.wake_ns`` is measured with a full group of 64 units on VRFN and VRFP, wiring included, and the cells' SLEEPB low.
+     - ``review:2.3``
+   * - 2.4
+     - The IREF input can keep sinking 10 µA in deep sleep while ``bias.sleep_ratio`` counts only VDD current.
+     - medium
+     - The bias cell opens the IREF path in deep sleep, and its bench adds the IREF current to the sleep current.
+     - ``review:2.4``
+   * - 2.5
+     - ``demo.errors`` can pass on ideal wires between cells and at any slow clock.
+     - medium
+     - ``demo.errors`` runs on the netlist extracted from the routed block, with wire resistance and coupling, at a clock no slower than the block's Liberty timing allows, and CI budgets that extraction.
+     - ``review:2.5``

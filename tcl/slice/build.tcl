@@ -1,0 +1,28 @@
+# Batch build of one slice in Magic
+
+lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
+package require mcml::slice
+
+# Build one cell and write its views
+proc build_cell {cell build} {
+    foreach folder {gds lef} {
+        file mkdir [file join $build $folder]
+    }
+
+    # Plan and draw the slice
+    set params [mcml::slice::read_source [file join cells $cell $cell.tcl]]
+    set plan [mcml::slice::gated_plan $params]
+    mcml::slice::draw $plan
+
+    # Write the views
+    gds write [file join $build gds $cell.gds]
+    lef write [file join $build lef $cell.lef] -pinonly
+    puts "built $cell, [dict get $plan width] um wide"
+}
+
+# Stop Magic with an error status on any failure
+if {[catch {build_cell $env(MCML_CELL) $env(MCML_BUILD)} message]} {
+    puts stderr "build of $env(MCML_CELL) failed: $message"
+    exit 1
+}
+quit -noprompt

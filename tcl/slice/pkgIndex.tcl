@@ -1,0 +1,7 @@
+# Slice package index
+package ifneeded mcml::slice 0.1 [list apply {{dir} {
+    foreach name {template unit gated draw} {
+        source [file join $dir $name.tcl]
+    }
+    package provide mcml::slice 0.1
+}} $dir]

@@ -1,0 +1,10 @@
+# Layout source without G2
+package require mcml::slice
+
+mcml::slice::cell {
+    cell missing_key_source
+    function buf
+    drive 1
+    pair {w 0.5 l 0.13 nf 4}
+    g1 {w 0.5 l 0.13}
+}

@@ -1,0 +1,2 @@
+# Layout source without a cell
+package require mcml::slice

@@ -1,0 +1,104 @@
+# Netlist writer tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure -verbose {body pass skip error}
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+set root [file dirname $here]
+lappend auto_path [file join $root tcl]
+package require mcml::loop
+
+# Return the whole text of a file
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Count the transistor lines of a netlist
+proc device_count {text} {
+    return [llength [lsearch -all -regexp [split $text \n] {^M}]]
+}
+
+# Return the device count a cell should have
+proc expected_count {params} {
+    set drive [dict get $params drive]
+    set tail [dict get [mcml::slice::unit] tail_fingers]
+    return [expr {2 + 2 * $drive + $tail * $drive + 2 * [dict get $params pair nf]}]
+}
+
+# Read both cells
+set known [mcml::slice::read_source [file join $cases known_buf.tcl]]
+set committed [mcml::slice::read_source [file join $root cells mcml_buf_1 mcml_buf_1.tcl]]
+set known_cdl [mcml::loop::gated_cdl $known tests/cases/known_buf.tcl]
+set committed_cdl [mcml::loop::gated_cdl $committed cells/mcml_buf_1/mcml_buf_1.tcl]
+
+# Compare with expected netlists
+
+test netlist-1 {known cell matches its expected CDL} -body {
+    string equal $known_cdl [slurp [file join $cases known_buf.cdl]]
+} -result 1
+
+test netlist-2 {known cell lines in order} -body {
+    split [string trimright $known_cdl \n] \n
+} -result [split [string trimright [slurp [file join $cases known_buf.cdl]] \n] \n]
+
+test netlist-3 {committed cell matches its committed CDL} -body {
+    string equal $committed_cdl [slurp [file join $root cells mcml_buf_1 mcml_buf_1.cdl]]
+} -result 1
+
+test netlist-4 {first line names the writer and the source} -body {
+    lindex [split $known_cdl \n] 0
+} -result {* known_buf schematic, written by tcl/loop/netlist.tcl from tests/cases/known_buf.tcl}
+
+# Check the instance form
+
+set index 4
+foreach name {known committed} {
+    test netlist-[incr index] "$name cell has no multiplier" -body {
+        string first m= [set ${name}_cdl]
+    } -result -1
+}
+foreach name {known committed} {
+    test netlist-[incr index] "$name cell has one line per finger and unit" -body {
+        expr {[device_count [set ${name}_cdl]] == [expected_count [set $name]]}
+    } -result 1
+}
+
+test netlist-9 {known cell has 12 devices} -body {
+    device_count $known_cdl
+} -result 12
+
+test netlist-10 {every device is an SG13G2 low-voltage MOS} -body {
+    lsort -unique [lmap line [split $known_cdl \n] {
+        if {![string match M* $line]} continue
+        lindex $line 5
+    }]
+} -result {sg13_lv_nmos sg13_lv_pmos}
+
+# Refuse bad parameters
+
+test netlist-11 {garbled width fails} -body {
+    mcml::loop::gated_cdl [dict replace $known pair {w abc l 0.15 nf 2}] known
+} -returnCodes error -result {gated cell pair w 'abc' is not a number}
+
+test netlist-12 {missing key fails} -body {
+    mcml::loop::gated_cdl [dict remove $known g1] known
+} -returnCodes error -result {gated cell parameters lack 'g1'}
+
+test netlist-13 {nested missing key fails} -body {
+    mcml::loop::gated_cdl [dict replace $known g2 {w 0.4}] known
+} -returnCodes error -result {gated cell g2 parameters lack 'l'}
+
+test netlist-14 {function and2 fails} -body {
+    mcml::loop::gated_cdl [dict replace $known function and2] known
+} -returnCodes error -result {gated cell function 'and2' has no single-level generator}
+
+test netlist-15 {drive 2 fails} -body {
+    mcml::loop::gated_cdl [dict replace $known drive 2] known
+} -returnCodes error -match glob -result {gated cell drive 2 is not built yet*}
+
+cleanupTests

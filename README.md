@@ -1,0 +1,105 @@
+# Gated MCML slices for IHP SG13G2
+
+This library contains MOS current-mode logic (MCML) cells for the IHP SG13G2 PDK, with the power-gating scheme of "A Power-Gating Scheme for MOS Current Mode Logic Circuits". Each cell is a differential pair network under a PMOS load pair. While SLEEPB is high the control stage passes VRFP to the load gates (`VP`) and the cell switches its tail current. While SLEEPB is low the control stage pulls `VP` to VDD, the loads turn off and the cell draws only leakage. The cells serve the retiming and framing datapath of an optical-link receiver.
+
+Every cell is a slice on the kit's `CoreSite`, so slices and the kit's own cells are placed in the same rows. Each slice is drawn by Tcl procedures that call Magic's device generators for the kit, and the committed layout source is rebuilt into GDS on every run.
+
+## Setting up
+
+You need a machine with the tools below and the kit under `PDK_ROOT`. Two commands do all the set-up and checking:
+
+```
+make        # builds the GDS, LEF and CDL of every cell into build/
+make test   # runs the tcltest suites and signoff run signoff/mcml.toml
+```
+
+`.ci/run` installs the Debian packages that it needs, checks that every tool is present, and then calls both commands.
+
+| tool | version used | job |
+|---|---|---|
+| Magic | 8.3 (8.3.629) | device generators, layout, GDS and LEF |
+| ngspice | 45 | simulation with the kit's PSP models |
+| KLayout | 0.30.8 | the kit's DRC deck, run by `signoff` |
+| OpenROAD | 26Q2 | placement and routing of the demonstrator block |
+| tclsh | 8.6 with tcllib 2.0 | slice and loop packages, tcltest suites |
+| `signoff` | 1.6c | the project's sign-off |
+
+Every package that the project names is served on the build machine, so no substitute is used.
+
+## Sign-off
+
+The project needs the command `signoff`, which judges the built library against the configuration in `signoff/mcml.toml` and the locked specification in `signoff/mcml.limits.toml`. The last line of its output decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`, a row each with its reason, and CI accepts it while the library is being built. Note that `signoff/mcml.limits.toml` is a locked copy and must not be edited.
+
+## Cells
+
+| cell | function | size | area | status |
+|---|---|---|---|---|
+| `mcml_buf_1` | `Y = A & SLEEPB`, `Y_N = !A & SLEEPB` | 12.00 × 3.78 µm | 45.36 µm² | drawn checks pass, models pending |
+
+The area was measured by `signoff run signoff/mcml.toml` (figure `mcml_buf_1.area_um2`) in the run recorded in the closing note of the first issue. The kit's `sg13g2_buf_1` covers 7.26 µm², because it has no tail source, no load pair and no sleep control. The other cells of the library are listed in `signoff/pending` until they are built.
+
+### Pins of a single-level slice
+
+| pin | direction | layer | level |
+|---|---|---|---|
+| A, A_N | input | Metal2 | MCML, 1 is VDD and 0 is VDD − 0.40 V |
+| Y, Y_N | output | Metal2 | MCML |
+| SLEEPB | input | Metal3 track at y = 2.10 µm | CMOS |
+| VRFP | bias input | Metal3 track at y = 2.94 µm | analog |
+| VRFN | bias input | Metal3 track at y = 1.26 µm | analog |
+| VDD, VSS | supply | Metal1 rails as the kit's cells | 1.20 V, 0 V |
+
+Inputs must always be driven as a complementary pair. The Metal3 tracks end 0.105 µm inside each cell edge, so two abutted slices of different sleep groups never short their bias or sleep nets. The block that tiles slices joins the pieces of one group with Metal3 straps on the same tracks.
+
+The outputs of a sleeping cell both fall towards VSS and carry no valid level. A sleeping group may therefore drive only cells of its own group, and an MCML-to-CMOS converter must be in the same sleep group, on the same SLEEPB, as the cell that drives it.
+
+## Views
+
+| view | path | made by |
+|---|---|---|
+| layout source | `cells/CELL/CELL.tcl` | committed, holds the cell's parameters |
+| CDL | `cells/CELL/CELL.cdl` | `tcl/loop/netlist.tcl` from the layout source's parameters |
+| GDS | `build/gds/CELL.gds` | Magic from the layout source, never committed |
+| LEF | `lef/CELL.lef` | Magic's `lef write -pinonly` on the built layout |
+
+`make` writes the LEF and the CDL into `build/lef` and `build/cells`, and sign-off compares them with the committed copies. After you change a layout source or a generator, run `make views` to copy the new LEF and CDL over the committed ones, and commit them with the change.
+
+## Slice template
+
+The template constants are kept in `tcl/slice/template.tcl`, and the library unit (load, tail and unit current) in `tcl/slice/unit.tcl`.
+
+| item | value |
+|---|---|
+| height | 3.78 µm on `CoreSite` |
+| width | a multiple of 0.48 µm |
+| rails | Metal1, VSS at y = −0.22 to 0.22 µm, VDD at y = 3.56 to 4.00 µm |
+| NWell | y = 1.75 to 4.17 µm, 0.24 µm beyond each edge, as the kit's cells |
+| well and substrate ties | Activ strips under the rails, one contact at each site centre |
+| pSD | y = 1.76 to 3.60 µm, 0.065 µm beyond each edge, as the kit's cells |
+| NMOS band | active from y = 0.71 µm, fingers of 0.30 to 0.73 µm |
+| PMOS band | active from y = 2.30 µm, fingers of 0.30 to 1.00 µm |
+
+The ties are the slice's `ntap1` to VDD and `ptap1` to VSS. They are drawn with Magic's `nsd` and `psd` types, which give the same Activ, Cont and pSD shapes as the ties of the kit's cells. Magic's `ntap` type is not used, because its GDS output adds nBuLay over the whole NWell, and that fails the kit's NBL rules beside the kit's cells. Each contact is written as drawn at a site centre, so the contacts of mirrored and abutted cells coincide.
+
+| unit device | size |
+|---|---|
+| load PMOS | W = 0.8 µm, L = 0.13 µm, one a side |
+| tail NMOS | W = 2.0 µm as four fingers of 0.5 µm, L = 0.5 µm |
+| unit current | 50 µA, five times IREF of 10 µA |
+
+The unit and the buffer's pair (four fingers of 0.5 µm at L = 0.13 µm) follow the recommended set of the unit sizing study in `doc/studies/unit_sizing.rst`. The sizing loop has not chosen them yet.
+
+## Repository
+
+| folder | content |
+|---|---|
+| `tcl/slice` | slice template, generators and the Magic build script |
+| `tcl/loop` | netlist writer (the sizing loop is still to come) |
+| `tcl/char` | Liberty characteriser and Verilog writer (to come) |
+| `cells/CELL` | layout source and CDL of each cell |
+| `benches` | own ngspice benches for `signoff` (to come) |
+| `lef`, `lib`, `verilog` | committed views |
+| `blocks/mcml_add4` | demonstrator block (to come) |
+| `signoff` | configuration, locked limits and the pending list |
+| `doc` | design review, studies and datasheets |
+| `tests` | tcltest suites, cases, fixtures and fault patches |
