@@ -84,6 +84,9 @@ proc mcml::slice::gated_plan {params} {
     set steps {}
 
     # Place the pairs, tail and sleep column along x
+    #
+    # Pair and tail columns are 0.88 um apart, so the common-source via
+    # landing between them keeps 0.18 um of Metal1 space on each side.
     set xYN $site
     set xLast [snap [expr {$xYN + $np * $pp}]]
     set xT0 [snap [expr {$xLast + 0.88}]]
@@ -102,7 +105,7 @@ proc mcml::slice::gated_plan {params} {
         check_pin $name $x $width
     }
 
-    # Heights of pads, columns and vias
+    # Find the heights of pads, columns and vias
     set padN [snap [expr {$nbot + $wp + 0.22}]]
     set padT [snap [expr {$nbot + $wt + 0.22}]]
     set padG2 [snap [expr {$nbot + $w2 + 0.22}]]
