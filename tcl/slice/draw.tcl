@@ -8,7 +8,13 @@ proc mcml::slice::box_um {x0 y0 x1 y1} {
 }
 
 # Paint one rectangle
+#
+# Magic only prints a message for an unknown layer and paints nothing,
+# so the name is checked first.
 proc mcml::slice::paint_rect {layer x0 y0 x1 y1} {
+    if {[tech layers $layer] eq ""} {
+        error "Magic's technology has no layer '$layer'"
+    }
     box_um $x0 $y0 $x1 $y1
     paint $layer
 }
