@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the design review of the plan and the cases of its second review, with the test or run that covers each one in this repository. A row whose test or run does not exist yet names its key in ``signoff/pending``, where it stays until the covering part is built.
+This table keeps the findings of the design review of the plan and the cases of its second review, with the test or run that covers each one in this repository. A row whose test or run does not exist yet names its key in ``signoff/pending``, where it stays until the covering part is built. The figures in the failing cases are quoted from the design review of the plan (its schematic-level ngspice runs) and from the second review (a reading of the plan), not from runs of this project.
 
 Findings of the plan review
 ---------------------------
