@@ -1,0 +1,7 @@
+# Characteriser package index
+package ifneeded mcml::char 0.1 [list apply {{dir} {
+    foreach name {spice} {
+        source [file join $dir $name.tcl]
+    }
+    package provide mcml::char 0.1
+}} $dir]
