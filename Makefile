@@ -8,16 +8,20 @@ BUILD := build
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SLICE := $(wildcard tcl/slice/*.tcl)
 LOOP := $(wildcard tcl/loop/*.tcl)
+CHAR := $(wildcard tcl/char/*.tcl) benches/bias_fixture.sp
+WORKERS ?= $(shell nproc)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 CDL := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).cdl)
+SPICE := $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIBS := $(BUILD)/lib/mcml_tt.lib $(BUILD)/lib/mcml_ss.lib
 
 .PHONY: all views test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(GDS) $(LEF) $(CDL)
+all: $(GDS) $(LEF) $(CDL) $(SPICE) $(LIBS)
 
 # Draw a slice and write its GDS and LEF in batch Magic
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/$$*/$$*.tcl $(SLICE)
@@ -32,12 +36,23 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/$$*/$$*.tcl $(SLICE)
 $(BUILD)/cells/%.cdl: cells/%.tcl $(SLICE) $(LOOP)
 	tclsh tcl/loop/write_cdl.tcl $< $@
 
-# Copy freshly built LEF and CDL over the committed views
+# Extract a cell with signoff's own extraction
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract signoff/mcml.toml $*
+	@test -s $@
+
+# Characterise every cell at every corner
+$(LIBS) &: $(SPICE) $(LEF) $(CHAR) $(wildcard cells/*/*.tcl)
+	rm -rf $(BUILD)/char
+	MCML_WORKERS=$(WORKERS) tclsh tcl/char/characterise.tcl $(BUILD)/char $(BUILD)/lib $(CELLS)
+
+# Copy freshly built views over the committed ones
 views: all
 	for c in $(CELLS); do \
 		cp $(BUILD)/lef/$$c.lef lef/$$c.lef; \
 		cp $(BUILD)/cells/$$c/$$c.cdl cells/$$c/$$c.cdl; \
 	done
+	cp $(LIBS) lib/
 
 # Time one stage of the tests
 stage = start=$$(date +%s); $(2); status=$$?; \

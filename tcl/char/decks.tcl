@@ -1,0 +1,210 @@
+# Characterisation decks
+
+namespace eval mcml::char {
+    # Timing of an arc run: first edge in s, and the settling window
+    # after each edge as a time plus a time for each farad of load
+    variable first_edge_s 0.1e-9
+    variable window_s 2.0e-9
+    variable window_s_per_f 1.5e5
+
+    # Largest time step of a transient, in s
+    variable step_s 10e-12
+
+    # Fixture line, as signoff/mcml.toml places it around every cell
+    variable fixture "xbias VRFP VRFN 0 mcml_bias_ideal vdd={vdd}"
+
+    # Frequency of the bias pins' admittance, in Hz
+    variable probe_hz 1e8
+
+    # Root of the project, which holds the fixture
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+# Return the ports of a subcircuit in a netlist file
+proc mcml::char::subckt_ports {netlist cell} {
+    if {![file readable $netlist]} {
+        error "netlist $netlist is missing; run signoff extract first"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(\[^\n\]*)$" $text -> ports]} {
+        error "netlist $netlist holds no subcircuit $cell"
+    }
+    return [string trim $ports]
+}
+
+# Return the low and high voltage of an input as expressions of vdd
+proc mcml::char::levels {spec pin} {
+    variable swing_v
+    set base [regsub {_N$} $pin ""]
+    if {$base in [dict get $spec pairs]} {
+        return [list "vdd-$swing_v" vdd]
+    }
+    return {0 vdd}
+}
+
+# Return the source name that drives an input
+proc mcml::char::source_name {pin} {
+    return "vin_[string tolower $pin]"
+}
+
+# Return the instance line of the device under test
+proc mcml::char::dut_line {netlist cell} {
+    set nodes {}
+    foreach port [subckt_ports $netlist $cell] {
+        lappend nodes [expr {$port eq "VSS" ? 0 : $port}]
+    }
+    return "xdut [join $nodes] $cell"
+}
+
+# Return the head of a deck that every characterisation run shares
+proc mcml::char::deck_head {title corner netlist cell} {
+    variable fixture
+    variable root
+    set lines [list "* $title" [header $corner]]
+    lappend lines ".include [file join $root benches bias_fixture.sp]"
+    lappend lines ".include [file normalize $netlist]"
+    lappend lines "vsupply VDD 0 {vdd}"
+    lappend lines $fixture
+    lappend lines [dut_line $netlist $cell]
+    return $lines
+}
+
+# Write the deck of one arc over a grid of slews and loads
+#
+# The related input rises at the first edge and falls at the second.
+# Its twin moves the other way, side inputs stay put and every output
+# carries the same load. Each grid point is one transient, written out
+# by wrdata as point_I_J.txt.
+proc mcml::char::arc_deck {corner netlist cell spec arc slews loads} {
+    variable first_edge_s
+    variable window_s
+    variable window_s_per_f
+    variable step_s
+    set related [dict get $arc related]
+    set longest [expr {[tcl::mathfunc::max {*}$slews] / 0.6}]
+    set t_a $first_edge_s
+    set lines [deck_head "arc $related of $cell" $corner $netlist $cell]
+    lappend lines ".param slew=[lindex $slews 0] cload=[lindex $loads 0] tb=1e-9"
+    lappend lines ".param ramp={slew/0.6}"
+
+    # Drive the related input and its twin
+    set moving [list $related up]
+    if {$related in [dict get $spec pairs]} {
+        lappend moving ${related}_N down
+    }
+    foreach {pin sense} $moving {
+        lassign [levels $spec $pin] low high
+        if {$sense eq "down"} {
+            lassign [list $high $low] low high
+        }
+        lappend lines "[source_name $pin] $pin 0 pwl(0 {$low} $t_a {$low} {$t_a+ramp} {$high} {tb} {$high} {tb+ramp} {$low})"
+    }
+
+    # Hold the side inputs
+    dict for {pin level} [dict get $arc side] {
+        set pins [list $pin]
+        if {$pin in [dict get $spec pairs]} {
+            lappend pins ${pin}_N
+        }
+        foreach each $pins {
+            lassign [levels $spec $each] low high
+            set on [expr {$each eq $pin ? $level : !$level}]
+            lappend lines "[source_name $each] $each 0 {[expr {$on ? $high : $low}]}"
+        }
+    }
+
+    # Load every output alike
+    dict for {output function} [dict get $spec outputs] {
+        lappend lines "cload_[string tolower $output] $output 0 {cload}"
+    }
+
+    # Run every grid point
+    set saved {}
+    dict for {output function} [dict get $spec outputs] {
+        lappend saved "v($output)"
+    }
+    lappend saved "i(vsupply)"
+    foreach pin [input_pins $spec] {
+        lappend saved "i([source_name $pin])"
+    }
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9"
+    set edges [dict create]
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set window [expr {$window_s + $window_s_per_f * [lindex $loads $j]}]
+            set t_b [expr {$t_a + $longest + $window}]
+            set stop [expr {$t_b + $longest + $window}]
+            dict set edges "$i $j" [list $t_a $t_b $stop]
+            lappend lines "alterparam slew=[lindex $slews $i]" "alterparam cload=[lindex $loads $j]"
+            lappend lines "alterparam tb=$t_b" "reset"
+            lappend lines "tran $step_s $stop 0 $step_s"
+            lappend lines "wrdata point_${i}_$j.txt [join $saved]"
+            lappend lines "echo \"point_${i}_$j = 1\""
+        }
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [dict create text "[join $lines \n]\n" edges $edges]
+}
+
+# Write the deck of the static figures of a cell
+#
+# An operating point of every input vector gives the power that the
+# supply and the inputs deliver. An AC probe in series with each bias pin
+# gives the pin's admittance with the cell awake.
+proc mcml::char::static_deck {corner netlist cell spec} {
+    variable probe_hz
+    set lines [deck_head "static figures of $cell" $corner $netlist $cell]
+
+    # Put a probe in series with each bias pin
+    set probes [dict get $spec bias]
+    set index [lsearch -exact $lines [dut_line $netlist $cell]]
+    set line [lindex $lines $index]
+    foreach pin $probes {
+        set line [regsub " $pin " $line " ${pin}_pin "]
+        lappend lines "vprobe_[string tolower $pin] ${pin}_pin $pin dc 0 ac 0"
+    }
+    set lines [lreplace $lines $index $index $line]
+
+    # Drive every input from a DC source
+    foreach pin [input_pins $spec] {
+        lappend lines "[source_name $pin] $pin 0 0"
+    }
+
+    lappend lines ".control" "option numdgt=9"
+    set n 0
+    foreach levels [vectors $spec] {
+        foreach pin [input_pins $spec] {
+            set base [regsub {_N$} $pin ""]
+            set level [dict get $levels $base]
+            if {$base ne $pin} {
+                set level [expr {!$level}]
+            }
+            lassign [levels $spec $pin] low high
+            set volts [format %.6g [expr [string map [list vdd [dict get [corner $corner] vdd]] [expr {$level ? $high : $low}]]]]
+            lappend lines "alter [source_name $pin] dc = $volts"
+        }
+        lappend lines "op"
+        set terms [list "v(VDD) * i(vsupply)"]
+        foreach pin [input_pins $spec] {
+            lappend terms "v($pin) * i([source_name $pin])"
+        }
+        lappend lines "let power = -([join $terms { + }])"
+        lappend lines "echo \"power_$n = \$&power\""
+        incr n
+    }
+
+    # Probe the bias pins with every input high
+    foreach pin $probes {
+        foreach other $probes {
+            lappend lines "alter vprobe_[string tolower $other] ac = [expr {$other eq $pin}]"
+        }
+        lappend lines "ac lin 1 $probe_hz $probe_hz"
+        lappend lines "let admittance = -i(vprobe_[string tolower $pin]) / v(${pin}_pin)"
+        lappend lines "let farads = imag(admittance) / (2 * pi * $probe_hz)"
+        lappend lines "echo \"cap_[string tolower $pin] = \$&farads\""
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [dict create text "[join $lines \n]\n" states [vectors $spec]]
+}

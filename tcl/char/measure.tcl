@@ -1,0 +1,180 @@
+# Waveform reading and edge measurements
+
+# Read a table that ngspice's wrdata wrote with one time column
+#
+# The first line must name the columns. The result is a dict of column
+# name to a list of numbers, with the time under "time". A missing,
+# empty, short or garbled file raises an error.
+proc mcml::char::read_wave {path} {
+    if {![file readable $path]} {
+        error "waveform file $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 3} {
+        error "waveform file $path holds fewer than two samples"
+    }
+
+    # Read the column names
+    set names [string tolower [lindex $lines 0]]
+    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
+        error "waveform file $path does not start with a line of column names"
+    }
+    set count [llength $names]
+    foreach name $names {
+        set columns($name) {}
+    }
+
+    # Read the samples
+    set previous -Inf
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            error "line $row of $path has [llength $fields] fields, not $count"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value] || $value != $value} {
+                error "line $row of $path holds '$value', which is not a number"
+            }
+            lappend columns($name) $value
+        }
+        set time [lindex $fields 0]
+        if {$time < $previous} {
+            error "line $row of $path goes back in time"
+        }
+        set previous $time
+    }
+    set wave [dict create]
+    foreach name $names {
+        dict set wave $name $columns($name)
+    }
+    return $wave
+}
+
+# Return one column of a wave
+proc mcml::char::column {wave name} {
+    set name [string tolower $name]
+    if {![dict exists $wave $name]} {
+        error "the waveform has no column '$name'; it has [join [dict keys $wave] {, }]"
+    }
+    return [dict get $wave $name]
+}
+
+# Return the value of a column at a time, by linear interpolation
+proc mcml::char::value_at {wave name time} {
+    set times [column $wave time]
+    set values [column $wave $name]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time lies outside the waveform"
+    }
+    set n [llength $times]
+    for {set i 1} {$i < $n} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 >= $time} {
+            set t0 [lindex $times $i-1]
+            set v0 [lindex $values $i-1]
+            set v1 [lindex $values $i]
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $values end]
+}
+
+# Return the first time after start at which a column crosses a level
+#
+# The direction is rise or fall. An empty string means no crossing.
+proc mcml::char::crossing {wave name level direction start {stop Inf}} {
+    if {$direction ni {rise fall}} {
+        error "a crossing is a rise or a fall, not '$direction'"
+    }
+    set sign [expr {$direction eq "rise" ? 1.0 : -1.0}]
+    set times [column $wave time]
+    set values [column $wave $name]
+    set n [llength $times]
+    for {set i 1} {$i < $n} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 <= $start} {
+            continue
+        }
+        set t0 [lindex $times $i-1]
+        if {$t0 > $stop} {
+            break
+        }
+        set over0 [expr {$sign * ([lindex $values $i-1] - $level)}]
+        set over1 [expr {$sign * ([lindex $values $i] - $level)}]
+        if {$over0 < 0 && $over1 >= 0} {
+            set time [expr {$t0 + ($t1 - $t0) * $over0 / ($over0 - $over1)}]
+            if {$time >= $start && $time <= $stop} {
+                return $time
+            }
+        }
+    }
+    return ""
+}
+
+# Return the integral of a column between two times
+#
+# The standing value, taken at the stop time, is removed first, so the
+# result is the charge that a source gave beyond its steady current.
+proc mcml::char::excess_integral {wave name start stop} {
+    if {$stop <= $start} {
+        error "an integral needs a stop after its start"
+    }
+    set times [column $wave time]
+    set values [column $wave $name]
+    set standing [value_at $wave $name $stop]
+    set total 0.0
+    set n [llength $times]
+    set previous_t $start
+    set previous_v [expr {[value_at $wave $name $start] - $standing}]
+    for {set i 0} {$i < $n} {incr i} {
+        set t [lindex $times $i]
+        if {$t <= $start} {
+            continue
+        }
+        if {$t >= $stop} {
+            break
+        }
+        set v [expr {[lindex $values $i] - $standing}]
+        set total [expr {$total + ($v + $previous_v) / 2.0 * ($t - $previous_t)}]
+        set previous_t $t
+        set previous_v $v
+    }
+    set total [expr {$total + $previous_v / 2.0 * ($stop - $previous_t)}]
+    return $total
+}
+
+# Measure one output edge
+#
+# The input crosses its middle threshold at reference. The output's own
+# swing runs from its value at start, before the input moves, to its
+# value at stop, when it has settled. Delay is taken at the middle of
+# that swing and the slew between the lower and upper thresholds.
+proc mcml::char::edge {wave output reference start stop {lower 0.2} {middle 0.5} {upper 0.8}} {
+    set v0 [value_at $wave $output $start]
+    set v1 [value_at $wave $output $stop]
+    set swing [expr {$v1 - $v0}]
+    if {abs($swing) < 1e-3} {
+        error "$output does not move between [format %.4g $start] and [format %.4g $stop] s"
+    }
+    set direction [expr {$swing > 0 ? "rise" : "fall"}]
+    set times {}
+    foreach share [list $lower $middle $upper] {
+        set level [expr {$v0 + $share * $swing}]
+        set time [crossing $wave $output $level $direction $start $stop]
+        if {$time eq ""} {
+            error "$output never crosses [format %.4g $level] V between [format %.4g $start] and [format %.4g $stop] s"
+        }
+        lappend times $time
+    }
+    lassign $times t_lower t_middle t_upper
+    return [dict create direction $direction delay [expr {$t_middle - $reference}] \
+        slew [expr {$t_upper - $t_lower}] from $v0 to $v1]
+}
