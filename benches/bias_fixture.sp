@@ -32,6 +32,9 @@ xtail4 cs VRFN VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 *
 * The amplifier's output is bounded by the rails with a tanh, because an
 * unbounded ideal gain lets the operating point settle at a VRFP of tens
-* of volts, where the load's gate current holds the replica up.
-bamp VRFP VSS v = vdd / 2 * (1 + tanh(5000 * (v(rep) - (vdd - swing))))
+* of volts, where the load's gate current holds the replica up. Its pole
+* of 1 us keeps the loop stable in a transient and makes VRFP stiff.
+bamp drive VSS v = vdd / 2 * (1 + tanh(5000 * (v(rep) - (vdd - swing))))
+rout drive VRFP 1k
+cout VRFP VSS 1n
 .ends mcml_bias_ideal
