@@ -1,7 +1,7 @@
 # Test runner
 
 set here [file dirname [file normalize [info script]]]
-set required {slice.test netlist.test}
+set required {slice.test netlist.test char.test}
 set passed 0
 set failed 0
 set skipped 0

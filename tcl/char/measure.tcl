@@ -13,6 +13,11 @@ proc mcml::char::read_wave {path} {
     set text [read $channel]
     close $channel
     set lines [split [string trim $text] \n]
+
+    # Pass over a heading of comment lines
+    while {[string match "#*" [lindex $lines 0]]} {
+        set lines [lrange $lines 1 end]
+    }
     if {[llength $lines] < 3} {
         error "waveform file $path holds fewer than two samples"
     }
@@ -68,9 +73,13 @@ proc mcml::char::column {wave name} {
 proc mcml::char::value_at {wave name time} {
     set times [column $wave time]
     set values [column $wave $name]
-    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set slack [expr {1e-9 * ($last - $first)}]
+    if {$time < $first - $slack || $time > $last + $slack} {
         error "time $time lies outside the waveform"
     }
+    set time [expr {min(max($time, $first), $last)}]
     set n [llength $times]
     for {set i 1} {$i < $n} {incr i} {
         set t1 [lindex $times $i]

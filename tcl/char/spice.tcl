@@ -94,7 +94,7 @@ proc mcml::char::run {folder deck} {
 # Refuse a log that reports an error or an incomplete run
 proc mcml::char::check_log {text log} {
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line]
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line]
                 || [regexp {(singular matrix|timestep too small|no convergence|simulation\(s\) aborted)} $line]} {
             error "ngspice reported a failure in $log: [string trim $line]"
         }
