@@ -8,12 +8,14 @@ BUILD := build
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SLICE := $(wildcard tcl/slice/*.tcl)
 LOOP := $(wildcard tcl/loop/*.tcl)
+CHAR := $(wildcard tcl/char/*.tcl)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 CDL := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).cdl)
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all views test clean
+.PHONY: all views datasheets test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -32,11 +34,26 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/$$*/$$*.tcl $(SLICE)
 $(BUILD)/cells/%.cdl: cells/%.tcl $(SLICE) $(LOOP)
 	tclsh tcl/loop/write_cdl.tcl $< $@
 
-# Copy freshly built LEF and CDL over the committed views
-views: all
+# Write a cell's Verilog model from the typical Liberty file
+$(BUILD)/verilog/%.v: lib/mcml_tt.lib cells/$$*/$$*.cdl $(CHAR)
+	tclsh tcl/char/write_verilog.tcl lib/mcml_tt.lib cells/$*/$*.cdl $@
+
+# Copy freshly built LEF, CDL and Verilog over the committed views
+views: all $(VERILOG)
 	for c in $(CELLS); do \
 		cp $(BUILD)/lef/$$c.lef lef/$$c.lef; \
 		cp $(BUILD)/cells/$$c/$$c.cdl cells/$$c/$$c.cdl; \
+		cp $(BUILD)/verilog/$$c.v verilog/$$c.v; \
+	done
+
+# Write the datasheets from one named sign-off run
+datasheets:
+	@test -n "$(SIGNOFF_RUN)" -a -n "$(SLEW_PS)" || { \
+		echo 'usage: make datasheets SIGNOFF_RUN="signoff run ... of commit ..., DATE" SLEW_PS=PS [LOAD_FF=FF]' >&2; \
+		exit 2; }
+	for c in $(CELLS); do \
+		tclsh tcl/char/write_datasheet.tcl -slew_ps $(SLEW_PS) $(if $(LOAD_FF),-load_ff $(LOAD_FF)) \
+			$$c "$(SIGNOFF_RUN)" doc/datasheets/$$c.rst || exit 1; \
 	done
 
 # Time one stage of the tests

@@ -1,6 +1,6 @@
 # Characteriser package index
 package ifneeded mcml::char 0.1 [list apply {{dir} {
-    foreach name {spice} {
+    foreach name {spice liberty verilog datasheet} {
         source [file join $dir $name.tcl]
     }
     package provide mcml::char 0.1

@@ -1,0 +1,445 @@
+# Datasheet writer
+
+package require json
+package require csv
+package require sha256
+
+namespace eval mcml::char {
+    # Cells with a datasheet, their figure prefix and their kit counterpart
+    variable sheets [dict create \
+        mcml_buf_1 {prefix buf kit sg13g2_buf_1 input A summary "gated buffer with complementary MCML outputs"}]
+
+    # The kit's standard-cell Liberty file at each corner
+    variable kit_files [dict create \
+        tt sg13g2_stdcell_typ_1p20V_25C.lib \
+        ss sg13g2_stdcell_slow_1p08V_125C.lib]
+
+    # Signal level of each pin name
+    variable pin_levels [dict create \
+        A MCML A_N MCML B MCML B_N MCML S MCML S_N MCML CI MCML CI_N MCML \
+        D MCML D_N MCML CK MCML CK_N MCML Y MCML Y_N MCML Q MCML Q_N MCML \
+        CO MCML CO_N MCML SLEEPB CMOS VRFP {analog bias} VRFN {analog bias} \
+        IREF {analog, 10 µA sunk} VDD power VSS ground]
+
+    # Measured quantities: name, label, figure, unit in the run, unit shown,
+    # which value a corner keeps, and the spec row at each corner
+    variable quantities {
+        {swing {swing, smallest single-ended} swing_v V V least {tt %s_swing_tt ss %s_swing_ss}}
+        {tail {tail current} tail_ua uA µA greatest {tt %s_tail_ua ss %s_tail_ua}}
+        {sleep {sleep current} sleep_na nA nA greatest {tt %s_sleep_na ss %s_sleep_na}}
+        {delay {delay, fan-out of two} delay_ps ps ps greatest {tt %s_delay_ps ss %s_delay_ps}}
+        {toggle {maximum toggle rate} toggle_ghz GHz GHz least {tt %s_toggle_ghz ss %s_toggle_ghz}}
+    }
+
+    # Columns of values.csv, in order
+    variable value_columns {row where value unit netlist}
+}
+
+# Return the kit's Liberty file of each corner
+proc mcml::char::kit_libraries {} {
+    global env
+    variable kit_files
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so the kit's Liberty files cannot be found"
+    }
+    set folder [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
+    return [dict map {corner name} $kit_files {file join $folder $name}]
+}
+
+# Return the whole text of a file, or fail naming it
+proc mcml::char::read_text {path what} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $what $path: $channel"
+    }
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Refuse a value that is not a finite number
+proc mcml::char::finite {what value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+        error "$what is '$value', which is not a number"
+    }
+    return $value
+}
+
+# Read a sign-off run from its report.json and spec/values.csv
+#
+# The result holds the report's name, version, verdict, figures and
+# inputs, and values, a list of dicts with the columns of values.csv.
+proc mcml::char::read_run {report_path values_path} {
+    set text [read_text $report_path "the sign-off report"]
+    if {[catch {json::json2dict $text} report]} {
+        error "the sign-off report $report_path is not JSON: $report"
+    }
+    foreach key {version name verdict figures inputs} {
+        if {![dict exists $report $key]} {
+            error "the sign-off report $report_path has no '$key'"
+        }
+    }
+    set run [dict create report $report_path values_path $values_path]
+    foreach key {version name verdict figures inputs} {
+        dict set run $key [dict get $report $key]
+    }
+
+    # Read the values, one row a line
+    variable value_columns
+    set lines [split [string trimright [read_text $values_path "the spec values"] \n] \n]
+    set header [csv::split [string trimright [lindex $lines 0] \r]]
+    if {$header ne $value_columns} {
+        error "$values_path has the columns '[join $header ,]', not '[join $value_columns ,]'"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [csv::split [string trimright $line \r]]
+        if {[llength $fields] != [llength $value_columns]} {
+            error "$values_path line $number has [llength $fields] fields, not [llength $value_columns]"
+        }
+        set entry [dict create]
+        foreach column $value_columns field $fields {
+            dict set entry $column $field
+        }
+        finite "$values_path line $number value" [dict get $entry value]
+        lappend values $entry
+    }
+    dict set run values $values
+    return $run
+}
+
+# Return the corner of a value's place, the first word of where
+proc mcml::char::corner_of {where} {
+    if {![regexp {^[^\s,]+} $where corner]} {
+        error "place '$where' names no corner"
+    }
+    return $corner
+}
+
+# Pick the least or greatest of a list of numbers
+proc mcml::char::pick {choice numbers} {
+    switch -- $choice {
+        least { return [tcl::mathfunc::min {*}$numbers] }
+        greatest { return [tcl::mathfunc::max {*}$numbers] }
+    }
+    error "no choice is named '$choice'"
+}
+
+# Return the value of a spec row at a corner
+#
+# A row measured at several points of the corner gives the least or the
+# greatest of them, as asked. The result holds value, unit and netlist.
+proc mcml::char::run_value {run row corner choice unit} {
+    set found {}
+    foreach entry [dict get $run values] {
+        if {[dict get $entry row] eq $row && [corner_of [dict get $entry where]] eq $corner} {
+            lappend found $entry
+        }
+    }
+    if {[llength $found] == 0} {
+        error "the run in [dict get $run values_path] has no value of $row at $corner"
+    }
+    foreach entry $found {
+        if {[dict get $entry unit] ne $unit} {
+            error "$row at $corner is in '[dict get $entry unit]', not $unit"
+        }
+    }
+    set value [pick $choice [lmap entry $found {dict get $entry value}]]
+    foreach entry $found {
+        if {[dict get $entry value] == $value} {
+            return [dict create value $value unit $unit netlist [dict get $entry netlist]]
+        }
+    }
+}
+
+# Return a figure of the run's report
+proc mcml::char::run_figure {run name} {
+    if {![dict exists $run figures $name]} {
+        error "the sign-off report [dict get $run report] has no figure $name"
+    }
+    return [finite "figure $name" [dict get $run figures $name]]
+}
+
+# Refuse a file that the run did not judge in its present form
+proc mcml::char::check_judged {run path root} {
+    set full [file normalize $path]
+    set base [file normalize $root]
+    set key [string range $full [string length $base/] end]
+    if {![string match $base/* $full] || ![dict exists $run inputs $key]} {
+        error "the run in [dict get $run report] did not read $path"
+    }
+    if {[sha2::sha256 -hex -filename $full] ne [dict get $run inputs $key]} {
+        error "$path has changed since the run in [dict get $run report]"
+    }
+}
+
+# Return the kit cell's area, leakage and delay at one corner
+#
+# The delay is interpolated at the given input slew (s) and load (F),
+# and is the slower of the rise and fall delays of the arc from input.
+proc mcml::char::kit_figures {path name input slew load corner} {
+    set library [read_liberty $path]
+    set conditions [mcml::char::corner $corner]
+    set vdd [number_attribute $library nom_voltage]
+    set temp [number_attribute $library nom_temperature]
+    if {abs($vdd - [dict get $conditions vdd]) > 1e-6 || abs($temp - [dict get $conditions temp]) > 1e-6} {
+        error "$path is at $vdd V and $temp C, not at the $corner corner ([dict get $conditions vdd] V, [dict get $conditions temp] C)"
+    }
+    set cell [liberty_cell $library $name]
+    set time [unit_scale $library time]
+    set capacitance [unit_scale $library capacitance]
+
+    # Interpolate the arc from the input
+    set arcs {}
+    foreach pin [signal_pins $cell] {
+        foreach arc [timing_arcs $pin] {
+            if {[dict get $arc related] eq $input} {
+                lappend arcs $arc
+            }
+        }
+    }
+    if {[llength $arcs] != 1} {
+        error "$name in $path has [llength $arcs] arcs from $input, not one"
+    }
+    set timing [dict get [lindex $arcs 0] timing]
+    set delays [dict create]
+    foreach kind {cell_rise cell_fall} {
+        dict set delays $kind [expr {$time * [interpolate \
+            [table [liberty_group $timing $kind] $library] \
+            [expr {$slew / $time}] [expr {$load / $capacitance}]]}]
+    }
+
+    return [dict create \
+        library [lindex [dict get $library args] 0] \
+        area [number_attribute $cell area] \
+        leakage [expr {[number_attribute $cell cell_leakage_power] * [unit_scale $library leakage]}] \
+        rise [dict get $delays cell_rise] fall [dict get $delays cell_fall] \
+        delay [pick greatest [dict values $delays]]]
+}
+
+# Return an input pin's capacitance in F
+proc mcml::char::pin_capacitance {library cell pin} {
+    set group [liberty_group [liberty_cell $library $cell] pin $pin]
+    return [expr {[number_attribute $group capacitance] * [unit_scale $library capacitance]}]
+}
+
+# Join words as a list in a sentence
+proc mcml::char::join_words {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
+# Describe the conditions of a corner in words
+proc mcml::char::describe_corner {name} {
+    set conditions [mcml::char::corner $name]
+    set models [dict get {tt typical ss slow ff fast} [dict get $conditions process]]
+    set text "The $name corner is [format %.2f [dict get $conditions vdd]] V and [dict get $conditions temp] °C with the kit's $models models"
+    if {[dict get $conditions res] eq "wcs" || [dict get $conditions cap] eq "wcs"} {
+        append text " and worst-case parasitics"
+    }
+    return $text.
+}
+
+# Format a number with a count of significant digits and no exponent
+proc mcml::char::significant {value digits} {
+    if {$value == 0} {
+        return 0
+    }
+    set exponent [expr {int(floor(log10(abs($value))))}]
+    set decimals [expr {max(0, $digits - 1 - $exponent)}]
+    return [format %.${decimals}f $value]
+}
+
+# Return the lines of a reStructuredText list table
+proc mcml::char::rst_table {widths rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" "   :widths: [join $widths]" ""]
+    foreach row $rows {
+        set first 1
+        foreach cell $row {
+            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    return $lines
+}
+
+# Return a section heading
+proc mcml::char::rst_heading {text mark} {
+    return [list $text [string repeat $mark [string length $text]] ""]
+}
+
+# Write the datasheet of one cell from one named sign-off run
+#
+# The settings are run_name, report, values, libs and kit_libs (a file
+# of each corner), slew (the delay bench's input slew in s), load (F, or
+# empty for twice the input pin's capacitance), root and generator.
+proc mcml::char::datasheet {name settings} {
+    variable sheets
+    variable quantities
+    variable pin_levels
+    if {![dict exists $sheets $name]} {
+        error "no datasheet is defined for $name; there are datasheets of [join [dict keys $sheets] {, }]"
+    }
+    set sheet [dict get $sheets $name]
+    set prefix [dict get $sheet prefix]
+    set kit [dict get $sheet kit]
+    set input [dict get $sheet input]
+    set corners [corner_names]
+    set run [read_run [dict get $settings report] [dict get $settings values]]
+    set run_name [string trim [dict get $settings run_name]]
+    if {$run_name eq ""} {
+        error "the sign-off run has no name"
+    }
+    set slew [finite "input slew" [dict get $settings slew]]
+
+    # Read the libraries that the run judged
+    set libraries [dict create]
+    foreach corner $corners {
+        if {![dict exists $settings libs $corner]} {
+            error "no Liberty file of $name is given for the $corner corner"
+        }
+        set path [dict get $settings libs $corner]
+        check_judged $run $path [dict get $settings root]
+        dict set libraries $corner [read_liberty $path]
+    }
+    set typical [dict get $libraries [lindex $corners 0]]
+    set cell [liberty_cell $typical $name]
+
+    # Gather the measured values of every corner
+    set measured [dict create]
+    set other_netlists {}
+    foreach quantity $quantities {
+        lassign $quantity key label figure unit shown choice rows
+        foreach corner $corners {
+            if {![dict exists $rows $corner]} {
+                error "$key has no spec row at the $corner corner"
+            }
+            set row [format [dict get $rows $corner] $prefix]
+            set found [run_value $run $row $corner $choice $unit]
+            dict set measured $key $corner [dict get $found value]
+            if {[dict get $found netlist] ne "layout"} {
+                lappend other_netlists "$row at $corner was measured on the [dict get $found netlist] netlist"
+            }
+        }
+    }
+    set area [run_figure $run $name.area_um2]
+
+    # Compare with the kit's cell at the same load and slew
+    set compared [dict create]
+    foreach corner $corners {
+        if {![dict exists $settings kit_libs $corner]} {
+            error "no kit Liberty file is given for the $corner corner"
+        }
+        set load [dict get $settings load]
+        if {$load eq ""} {
+            set load [expr {2 * [pin_capacitance [dict get $libraries $corner] $name $input]}]
+        }
+        finite "load" $load
+        set figures [kit_figures [dict get $settings kit_libs $corner] $kit $input $slew $load $corner]
+        dict set figures load $load
+        dict set compared $corner $figures
+    }
+
+    # Head the sheet
+    set lines [list ".. Generated by [dict get $settings generator] from the sign-off run named in it" ""]
+    lappend lines {*}[rst_heading $name =]
+    lappend lines "``$name`` is a [dict get $sheet summary]. While SLEEPB is high, the cell steers its tail current through one of its two loads and its outputs follow the functions below. While SLEEPB is low, its loads are off, the cell draws only leakage and both outputs fall towards VSS, so a sleeping cell drives no valid MCML level." ""
+
+    # List the functions and pins
+    lappend lines {*}[rst_heading Function -]
+    set rows [list {Output Function}]
+    foreach pin [signal_pins $cell] {
+        if {[attribute $pin direction] eq "output"} {
+            lappend rows [list "``[lindex [dict get $pin args] 0]``" "``[attribute $pin function]``"]
+        }
+    }
+    lappend lines {*}[rst_table {20 80} $rows] ""
+    lappend lines "The outputs of a sleeping cell may only drive cells of the same sleep group." ""
+    lappend lines {*}[rst_heading Pins -]
+    set rows [list {Pin Direction Level}]
+    foreach pin [concat [liberty_groups $cell pin] [liberty_groups $cell pg_pin]] {
+        set pin_name [lindex [dict get $pin args] 0]
+        if {![dict exists $pin_levels $pin_name]} {
+            error "$name pin $pin_name has no known signal level"
+        }
+        if {[dict get $pin type] eq "pg_pin"} {
+            set direction supply
+        } else {
+            set direction [attribute $pin direction]
+        }
+        lappend rows [list "``$pin_name``" $direction [dict get $pin_levels $pin_name]]
+    }
+    lappend lines {*}[rst_table {20 30 50} $rows] ""
+    lappend lines "Inputs must always be driven as a complementary pair." ""
+
+    # Give the measured table
+    lappend lines {*}[rst_heading "Measured performance" -]
+    set netlist "the netlist extracted from the layout"
+    lappend lines "Every figure in this section was measured in $run_name, by signoff [dict get $run version] on $netlist. That run ended SIGNOFF [dict get $run verdict]." ""
+    set described [lmap corner $corners {describe_corner $corner}]
+    lappend lines "[join $described { }] Where a row was measured at more than one point of a corner, the table gives the least swing and toggle rate and the greatest current and delay." ""
+    set header [list Quantity Figure Unit {*}$corners]
+    set rows [list $header]
+    foreach quantity $quantities {
+        lassign $quantity key label figure unit shown
+        set row [list $label "``$prefix.$figure``" $shown]
+        foreach corner $corners {
+            lappend row [significant [dict get $measured $key $corner] 3]
+        }
+        lappend rows $row
+    }
+    lappend lines {*}[rst_table [list 30 20 10 {*}[lrepeat [llength $corners] 20]] $rows] ""
+    foreach note $other_netlists {
+        lappend lines "Note that $note, not on the extracted layout." ""
+    }
+    lappend lines "The cell covers [significant $area 4] µm² (figure ``$name.area_um2`` of the same run)." ""
+
+    # Compare with the kit's cell
+    lappend lines {*}[rst_heading "Comparison with $kit" -]
+    set sources [lmap corner $corners {format "%s (%s)" [dict get $compared $corner library] $corner}]
+    if {[dict get $settings load] eq ""} {
+        set load_words "twice the capacitance of the $input pin of $name in the library of that corner"
+    } else {
+        set load_words "the load that the delay bench drives"
+    }
+    lappend lines "The kit's ``$kit`` is given beside ``$name`` at the same corner, load and input slew. Its figures are read from the kit's Liberty libraries [join_words $sources]. Its delay is interpolated in the kit's tables at an input slew of [significant [expr {$slew * 1e12}] 3] ps and at the load in the table, which is $load_words, and it is the slower of its rise and fall delays." ""
+    lappend lines "The power of ``$name`` is VDD times its tail current while active and VDD times its sleep current while asleep. The kit's cell has no sleep mode, so its leakage stands in both power rows, and its switching power, which grows with the toggle rate, is not included." ""
+    set header [list Quantity Unit]
+    foreach corner $corners {
+        lappend header "``$name`` $corner" "``$kit`` $corner"
+    }
+    set rows [list $header]
+    set row [list area µm²]
+    foreach corner $corners {
+        lappend row [significant $area 4] [significant [dict get $compared $corner area] 4]
+    }
+    lappend rows $row
+    set row [list load fF]
+    foreach corner $corners {
+        set load [significant [expr {[dict get $compared $corner load] * 1e15}] 3]
+        lappend row $load $load
+    }
+    lappend rows $row
+    set row [list delay ps]
+    foreach corner $corners {
+        lappend row [significant [dict get $measured delay $corner] 3] \
+            [significant [expr {[dict get $compared $corner delay] * 1e12}] 3]
+    }
+    lappend rows $row
+    foreach {label key scale unit} {{power while active} tail 1e6 µW {power while asleep} sleep 1e9 nW} {
+        set row [list $label $unit]
+        foreach corner $corners {
+            set vdd [dict get [mcml::char::corner $corner] vdd]
+            set current [expr {[dict get $measured $key $corner] * ($key eq "tail" ? 1e-6 : 1e-9)}]
+            lappend row [significant [expr {$vdd * $current * $scale}] 3] \
+                [significant [expr {[dict get $compared $corner leakage] * $scale}] 3]
+        }
+        lappend rows $row
+    }
+    lappend lines {*}[rst_table [list 20 10 {*}[lrepeat [expr {2 * [llength $corners]}] 15]] $rows]
+    return "[join $lines \n]\n"
+}
