@@ -57,14 +57,6 @@ proc mcml::char::read_text {path what} {
     return $text
 }
 
-# Refuse a value that is not a finite number
-proc mcml::char::finite {what value} {
-    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
-        error "$what is '$value', which is not a number"
-    }
-    return $value
-}
-
 # Read a sign-off run from its report.json and spec/values.csv
 #
 # The result holds the report's name, version, verdict, figures and
@@ -192,18 +184,7 @@ proc mcml::char::kit_figures {path name input slew load corner} {
     set capacitance [unit_scale $library capacitance]
 
     # Interpolate the arc from the input
-    set arcs {}
-    foreach pin [signal_pins $cell] {
-        foreach arc [timing_arcs $pin] {
-            if {[dict get $arc related] eq $input} {
-                lappend arcs $arc
-            }
-        }
-    }
-    if {[llength $arcs] != 1} {
-        error "$name in $path has [llength $arcs] arcs from $input, not one"
-    }
-    set timing [dict get [lindex $arcs 0] timing]
+    set timing [arc_timing $cell $input]
     set delays [dict create]
     foreach kind {cell_rise cell_fall} {
         dict set delays $kind [expr {$time * [interpolate \

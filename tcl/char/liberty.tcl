@@ -249,13 +249,17 @@ proc mcml::char::attribute {group name} {
     return [dict get $group attributes $name]
 }
 
-# Return a simple attribute that must be a finite number
-proc mcml::char::number_attribute {group name} {
-    set value [attribute $group $name]
+# Refuse a value that is not a finite number
+proc mcml::char::finite {what value} {
     if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
-        error "[group_label $group] attribute '$name' is '$value', which is not a number"
+        error "$what is '$value', which is not a number"
     }
     return $value
+}
+
+# Return a simple attribute that must be a finite number
+proc mcml::char::number_attribute {group name} {
+    return [finite "[group_label $group] attribute '$name'" [attribute $group $name]]
 }
 
 # Return the arguments of a complex attribute given once
@@ -275,11 +279,7 @@ proc mcml::char::numbers {what arguments} {
     set found {}
     foreach argument $arguments {
         foreach word [split $argument ,] {
-            set word [string trim $word]
-            if {![string is double -strict $word] || $word != $word || abs($word) > 1e300} {
-                error "$what holds '$word', which is not a number"
-            }
-            lappend found $word
+            lappend found [finite "$what entry" [string trim $word]]
         }
     }
     return $found
@@ -446,19 +446,29 @@ proc mcml::char::timing_arcs {pin} {
     return $arcs
 }
 
-# Return one entry of a timing table of a cell
-proc mcml::char::lookup {library cell pin related kind i j} {
-    set pin_group [liberty_group [liberty_cell $library $cell] pin $pin]
+# Return the timing group of the one arc from a pin
+#
+# The arc is looked for on the named output pin, or on every pin of
+# the cell when none is named.
+proc mcml::char::arc_timing {cell related {output *}} {
     set found {}
-    foreach arc [timing_arcs $pin_group] {
-        if {[dict get $arc related] eq $related} {
-            lappend found $arc
+    foreach pin [liberty_groups $cell pin $output] {
+        foreach arc [timing_arcs $pin] {
+            if {[dict get $arc related] eq $related} {
+                lappend found $arc
+            }
         }
     }
     if {[llength $found] != 1} {
-        error "$cell pin $pin has [llength $found] timing arcs from $related"
+        set where [expr {$output eq "*" ? "" : " pin $output"}]
+        error "[lindex [dict get $cell args] 0]$where has [llength $found] timing arcs from $related"
     }
-    set timing [dict get [lindex $found 0] timing]
+    return [dict get [lindex $found 0] timing]
+}
+
+# Return one entry of a timing table of a cell
+proc mcml::char::lookup {library cell pin related kind i j} {
+    set timing [arc_timing [liberty_cell $library $cell] $related $pin]
     return [table_entry [table [liberty_group $timing $kind] $library] $i $j]
 }
 
