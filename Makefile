@@ -16,12 +16,13 @@ LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 CDL := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).cdl)
 SPICE := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBS := $(BUILD)/lib/mcml_tt.lib $(BUILD)/lib/mcml_ss.lib
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all views test clean
+.PHONY: all views datasheets test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(GDS) $(LEF) $(CDL) $(SPICE) $(LIBS)
+all: $(GDS) $(LEF) $(CDL) $(SPICE) $(LIBS) $(VERILOG)
 
 # Draw a slice and write its GDS and LEF in batch Magic
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/$$*/$$*.tcl $(SLICE)
@@ -46,13 +47,28 @@ $(LIBS) &: $(SPICE) $(LEF) $(CHAR) $(wildcard cells/*/*.tcl)
 	rm -rf $(BUILD)/char
 	MCML_WORKERS=$(WORKERS) tclsh tcl/char/characterise.tcl $(BUILD)/char $(BUILD)/lib $(CELLS)
 
-# Copy freshly built views over the committed ones
+# Write a cell's Verilog model from the typical Liberty file
+$(BUILD)/verilog/%.v: $(BUILD)/lib/mcml_tt.lib cells/$$*/$$*.cdl $(CHAR)
+	tclsh tcl/char/write_verilog.tcl $(BUILD)/lib/mcml_tt.lib cells/$*/$*.cdl $@
+
+# Copy freshly built LEF, CDL, Liberty and Verilog over the committed views
 views: all
 	for c in $(CELLS); do \
 		cp $(BUILD)/lef/$$c.lef lef/$$c.lef; \
 		cp $(BUILD)/cells/$$c/$$c.cdl cells/$$c/$$c.cdl; \
+		cp $(BUILD)/verilog/$$c.v verilog/$$c.v; \
 	done
 	cp $(LIBS) lib/
+
+# Write the datasheets from one named sign-off run
+datasheets:
+	@test -n "$(SIGNOFF_RUN)" -a -n "$(SLEW_PS)" || { \
+		echo 'usage: make datasheets SIGNOFF_RUN="signoff run ... of commit ..., DATE" SLEW_PS=PS [LOAD_FF=FF]' >&2; \
+		exit 2; }
+	for c in $(CELLS); do \
+		tclsh tcl/char/write_datasheet.tcl -slew_ps $(SLEW_PS) $(if $(LOAD_FF),-load_ff $(LOAD_FF)) \
+			$$c "$(SIGNOFF_RUN)" doc/datasheets/$$c.rst || exit 1; \
+	done
 
 # Time one stage of the tests
 stage = start=$$(date +%s); $(2); status=$$?; \

@@ -27,7 +27,7 @@ proc mcml::char::when {levels} {
 }
 
 # Return a table group in Liberty syntax
-proc mcml::char::table {indent kind template rows} {
+proc mcml::char::table_group {indent kind template rows} {
     variable slews_ns
     variable loads_pf
     set pad [string repeat " " $indent]
@@ -237,10 +237,10 @@ proc mcml::char::cell_group {cell vdd} {
         dict for {related tables} [output_tables $results $spec $output] {
             lappend lines "      timing () \{" "        related_pin : \"$related\";"
             lappend lines "        timing_sense : [dict get $tables sense];" "        timing_type : combinational;"
-            lappend lines [table 8 cell_rise delay_5x5 [dict get $tables rise delay]]
-            lappend lines [table 8 rise_transition delay_5x5 [dict get $tables rise slew]]
-            lappend lines [table 8 cell_fall delay_5x5 [dict get $tables fall delay]]
-            lappend lines [table 8 fall_transition delay_5x5 [dict get $tables fall slew]]
+            lappend lines [table_group 8 cell_rise delay_5x5 [dict get $tables rise delay]]
+            lappend lines [table_group 8 rise_transition delay_5x5 [dict get $tables rise slew]]
+            lappend lines [table_group 8 cell_fall delay_5x5 [dict get $tables fall delay]]
+            lappend lines [table_group 8 fall_transition delay_5x5 [dict get $tables fall slew]]
             lappend lines "      \}"
         }
         foreach result $results {
@@ -253,8 +253,8 @@ proc mcml::char::cell_group {cell vdd} {
             if {[dict size [dict get $arc side]] > 0} {
                 lappend lines "        when : \"[when [dict get $arc side]]\";"
             }
-            lappend lines [table 8 rise_power energy_5x5 [dict get $energy rise]]
-            lappend lines [table 8 fall_power energy_5x5 [dict get $energy fall]]
+            lappend lines [table_group 8 rise_power energy_5x5 [dict get $energy rise]]
+            lappend lines [table_group 8 fall_power energy_5x5 [dict get $energy fall]]
             lappend lines "      \}"
         }
         lappend lines "    \}"
