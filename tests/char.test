@@ -10,6 +10,8 @@ set fixtures [file join $here fixtures]
 set root [file dirname $here]
 lappend auto_path [file join $root tcl]
 package require mcml::char
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
 
 # Return the whole text of a file
 proc slurp {path} {
