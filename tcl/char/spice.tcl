@@ -3,11 +3,8 @@
 namespace eval mcml::char {
     # Corners of the library, as the kit's standard-cell Liberty files
     variable corners [dict create \
-        tt {process tt vdd 1.20 temp 25 res typ cap typ} \
+        tt {process tt vdd 1.2 temp 25 res typ cap typ} \
         ss {process ss vdd 1.08 temp 125 res wcs cap wcs}]
-
-    # Longest time one ngspice session may take, in seconds of wall clock
-    variable limit_s 600
 }
 
 # Return the parameters of one corner
@@ -47,6 +44,8 @@ proc mcml::char::header {name} {
             cornerHBT.lib hbt_typ cornerDIO.lib dio_$process] {
         lappend lines ".lib [file join $models $library] $section"
     }
+    lappend lines ".include [file join $models sg13g2_bondpad.lib]"
+    lappend lines ".option seed=1"
     lappend lines ".temp [dict get $c temp]"
     lappend lines ".param vdd=[dict get $c vdd]"
     return [join $lines \n]
@@ -54,27 +53,31 @@ proc mcml::char::header {name} {
 
 # Run one deck in its own folder and return what ngspice printed
 #
-# The kit's .spiceinit is copied beside the deck, and ngspice runs on
-# one thread. A run that fails, prints an error or runs past the limit
+# The kit's .spiceinit is copied beside the deck with one thread set,
+# because this ngspice starts two threads unless told otherwise and
+# OMP_NUM_THREADS does not reach it. A run that fails or prints an error
 # raises an error that names its log.
 proc mcml::char::run {folder deck} {
     global env
-    variable limit_s
     file mkdir $folder
     set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file readable $init]} {
         error "the kit's .spiceinit is not at $init"
     }
-    file copy -force $init [file join $folder .spiceinit]
+    set channel [open $init r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts -nonewline $channel "$text\nset num_threads=1\n"
+    close $channel
     set path [file join $folder run.sp]
     set channel [open $path w]
     puts -nonewline $channel $deck
     close $channel
 
-    # Run with one thread, the kit named and a wall-clock limit
+    # Run with the kit named
     set log [file join $folder run.log]
-    set command [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
-        timeout $limit_s ngspice -b run.sp]
+    set command [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp]
     set status [catch {
         exec {*}[list sh -c "cd \"\$1\" && shift && exec \"\$@\" > run.log 2>&1" sh $folder {*}$command]
     } message]
