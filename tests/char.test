@@ -37,7 +37,7 @@ proc wave {times values} {
 
 # Read the committed ngspice fixtures
 set wave [mcml::char::read_wave [file join $fixtures buf_tt_point.txt]]
-set log [slurp [file join $fixtures buf_tt_point.log]]
+set log [slurp [file join $fixtures buf_tt_point.out]]
 regexp {t_a (\S+) s, t_b (\S+) s, stop (\S+) s} [slurp [file join $fixtures buf_tt_point.txt]] -> t_a t_b stop
 puts "fixture edges at $t_a, $t_b and $stop s"
 

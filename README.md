@@ -9,9 +9,11 @@ Every cell is a slice on the kit's `CoreSite`, so slices and the kit's own cells
 You need a machine with the tools below and the kit under `PDK_ROOT`. Two commands do all the set-up and checking:
 
 ```
-make        # builds the GDS, LEF and CDL of every cell into build/
+make        # builds, extracts and characterises every cell into build/
 make test   # runs the tcltest suites and signoff run signoff/mcml.toml
 ```
+
+`make` draws each cell in Magic, writes its GDS, LEF and CDL, extracts it with `signoff extract`, characterises it at tt and ss and writes its Verilog model. It uses as many ngspice workers as `nproc` gives, and `make WORKERS=N` sets another count.
 
 `.ci/run` installs the Debian packages that it needs, checks that every tool is present, and then calls both commands.
 
@@ -34,9 +36,9 @@ The project needs the command `signoff`, which judges the built library against 
 
 | cell | function | size | area | status |
 |---|---|---|---|---|
-| `mcml_buf_1` | `Y = A & SLEEPB`, `Y_N = !A & SLEEPB` | 12.00 × 3.78 µm | 45.36 µm² | drawn checks pass, models pending |
+| `mcml_buf_1` | `Y = A & SLEEPB`, `Y_N = !A & SLEEPB` | 12.00 × 3.78 µm | 45.36 µm² | drawn, model, swing and sleep checks pass |
 
-The area is the figure `mcml_buf_1.area_um2` of `signoff run signoff/mcml.toml` in the `.ci/run` of a clean clone on 22 December 2026. The kit's `sg13g2_buf_1` covers 7.26 µm², because it has no tail source, no load pair and no sleep control. The other cells of the library are listed in `signoff/pending` until they are built.
+The area is the figure `mcml_buf_1.area_um2` of `signoff run signoff/mcml.toml` in the `.ci/run` of a clean clone on 22 December 2026. The kit's `sg13g2_buf_1` covers 7.26 µm², because it has no tail source, no load pair and no sleep control. The other cells of the library are listed in `signoff/pending` until they are built. The measured figures of the buffer and the kit's `sg13g2_buf_1` beside them are in its datasheet, `doc/datasheets/mcml_buf_1.rst`.
 
 ### Pins of a single-level slice
 
@@ -61,8 +63,35 @@ The outputs of a sleeping cell both fall towards VSS and carry no valid level. A
 | CDL | `cells/CELL/CELL.cdl` | `tcl/loop/netlist.tcl` from the layout source's parameters |
 | GDS | `build/gds/CELL.gds` | Magic from the layout source, never committed |
 | LEF | `lef/CELL.lef` | Magic's `lef write -pinonly` on the built layout |
+| extracted netlist | `build/extracted/CELL.spice` | `signoff extract`, never committed |
+| Liberty | `lib/mcml_tt.lib`, `lib/mcml_ss.lib` | `tcl/char/characterise.tcl` on the extracted netlist |
+| Verilog | `verilog/CELL.v` | `tcl/char/write_verilog.tcl` from the tt Liberty file |
+| datasheet | `doc/datasheets/CELL.rst` | `make datasheets` from one named sign-off run |
 
-`make` writes the LEF and the CDL into `build/lef` and `build/cells`, and sign-off compares them with the committed copies. After you change a layout source or a generator, run `make views` to copy the new LEF and CDL over the committed ones, and commit them with the change.
+`make` writes the views into `build/`, and sign-off compares them with the committed copies. After you change a layout source, a generator or the characteriser, run `make views` to copy the new LEF, CDL, Liberty and Verilog over the committed ones, and commit them with the change.
+
+## Bias fixture
+
+Until the bias cell `mcml_bias_1` exists, VRFP and VRFN come from `benches/bias_fixture.sp`, an ideal replica of the bias cell. An ideal 10 µA IREF flows into a mirror device of one fifth of the unit tail, which gives VRFN. An ideal amplifier drives VRFP so that a replica unit with a two-level stack of fully switched devices sits exactly 0.40 V below the supply. The fixture has a supply of its own, so its current is never counted as the cell's. The same fixture line is used by `signoff/mcml.toml`, by the characteriser and by the benches.
+
+## Characterisation
+
+The characteriser runs ngspice on the netlist that `signoff extract` writes, with the kit's corner libraries loaded as sign-off loads them. Each timing arc is one ngspice session that steps through all 25 points of its table with `alterparam`, on one thread and in a run folder of its own under `build/char`.
+
+| item | value |
+|---|---|
+| input slew index | 0.01, 0.03, 0.08, 0.2, 0.5 ns |
+| load index | 2, 5, 10, 20, 40 fF on each output |
+| delay threshold | 50 % of each pin's own swing |
+| slew thresholds | 20 % and 80 % of each pin's own swing |
+| MCML input edge | a straight ramp from VDD − 0.40 V to VDD, with its twin ramping the other way |
+| SLEEPB edge | a straight ramp from 0 V to VDD |
+| leakage | the static power of each input vector, so an awake cell shows its tail current |
+| internal energy | the supply's energy beyond its standing current, less half C V² of the load |
+
+An MCML cell draws its tail current whether or not it switches. The internal energy is therefore negative, and it cancels the load energy that a timing tool adds at every output edge. A delay at a slow input edge can be negative, because the output passes the middle of its own swing before the input reaches the middle of its swing.
+
+The buffer's own bench, `benches/buf.sp`, is written apart from the characteriser. It measures swing, currents, delay at a fan-out of two buffers and the toggle rate, and `tests/hand.test` compares those figures with hand calculations and second simulations.
 
 ## Slice template
 
@@ -95,9 +124,9 @@ The unit and the buffer's pair (four fingers of 0.5 µm at L = 0.13 µm) follow 
 |---|---|
 | `tcl/slice` | slice template, generators and the Magic build script |
 | `tcl/loop` | netlist writer (the sizing loop is still to come) |
-| `tcl/char` | Liberty characteriser and Verilog writer (to come) |
+| `tcl/char` | characteriser, Liberty reader, Verilog and datasheet writers |
 | `cells/CELL` | layout source and CDL of each cell |
-| `benches` | own ngspice benches for `signoff` (to come) |
+| `benches` | bias fixture and own ngspice benches for `signoff` |
 | `lef`, `lib`, `verilog` | committed views |
 | `blocks/mcml_add4` | demonstrator block (to come) |
 | `signoff` | configuration, locked limits and the pending list |
