@@ -18,11 +18,17 @@ SPICE := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBS := $(BUILD)/lib/mcml_tt.lib $(BUILD)/lib/mcml_ss.lib
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all views datasheets test clean
+.PHONY: all layouts extracted liberty models views datasheets test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: $(GDS) $(LEF) $(CDL) $(SPICE) $(LIBS) $(VERILOG)
+
+# Build one stage at a time, as CI times them
+layouts: $(GDS) $(LEF) $(CDL)
+extracted: $(SPICE)
+liberty: $(LIBS)
+models: $(VERILOG)
 
 # Draw a slice and write its GDS and LEF in batch Magic
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/$$*/$$*.tcl $(SLICE)
