@@ -11,7 +11,7 @@ xbias VRFP VRFN 0 mcml_bias_ideal vdd={vdd}
 *
 * Both selectors run from 0 to 1, so the sweeps and the toggle search
 * need no level that depends on the corner's supply.
-vsel sel 0 dc 1 pulse(0 1 50p 20p 20p 480p 1n)
+vsel sel 0 dc 1 pulse(0 1 50p 31p 31p 480p 1n)
 vwake wake 0 dc 1
 
 * Drive A from vdd - 0.4 to vdd and A_N opposite
@@ -86,7 +86,10 @@ set yn_mid = $&yn_mid
 set swing_y = $&swing_y
 set swing_yn = $&swing_yn
 
-* Step A up and down with 20 ps edges
+* Step A up and down with 31 ps edges
+*
+* A straight 31 ps edge has a 20 to 80 % slew of 18.6 ps, the smallest
+* input slew of the kit's tables, so the kit's cells compare at the same.
 tran 5p 1n
 
 * Refuse a transient in which the fixture did not hold VRFP

@@ -1,11 +1,22 @@
 # Test runner
 
 set here [file dirname [file normalize [info script]]]
-set required {slice.test netlist.test char.test}
+source [file join $here misses.tcl]
+set required {slice.test netlist.test char.test hand.test views.test runner.test}
 set passed 0
-set failed 0
 set skipped 0
 set broken {}
+set failed_tests {}
+
+# Read the listed misses
+set pending [file join [file dirname $here] signoff pending]
+if {![file readable $pending]} {
+    puts "signoff/pending is missing"
+    exit 1
+}
+set channel [open $pending r]
+set rows [listed_misses [read $channel]]
+close $channel
 
 # Gather the suites
 set files [lsort [glob -nocomplain -directory $here *.test]]
@@ -33,6 +44,9 @@ foreach file $files {
         if {[regexp {:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)$} $line -> total pass skip fail]} {
             set totals [list $total $pass $skip $fail]
         }
+        if {[regexp {^==== (\S+) FAILED$} $line -> test]} {
+            lappend failed_tests [list $name $test]
+        }
     }
 
     # Treat a bad exit, missing totals or no tests as a broken suite
@@ -53,9 +67,23 @@ foreach file $files {
         continue
     }
     incr passed $pass
-    incr failed $fail
     incr skipped $skip
+    if {[llength [lsearch -all -index 0 -exact $failed_tests $name]] != $fail} {
+        puts "$name: its count of failed tests does not match the failures it printed"
+        lappend broken $name
+    }
 }
+
+# Sort the failures into listed misses and real ones
+set judged [judge_failures $failed_tests $rows]
+foreach pair [dict get $judged misses] {
+    puts "listed miss: [join $pair :] (signoff/pending)"
+}
+foreach pair [dict get $judged idle] {
+    puts "pending row test:[join $pair :] has no failing test under it: remove the row"
+    lappend broken [lindex $pair 0]
+}
+set failed [llength [dict get $judged failures]]
 
 # Report the totals
 if {$skipped > 0} {
@@ -64,6 +92,7 @@ if {$skipped > 0} {
 if {[llength $broken] > 0} {
     puts "broken suites: [join $broken {, }]"
 }
+puts "listed misses: [llength [dict get $judged misses]]"
 puts "tests: $passed passed, $failed failed"
 if {$failed > 0 || $skipped > 0 || [llength $broken] > 0} {
     exit 1

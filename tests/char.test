@@ -54,7 +54,7 @@ test read-lengths {every column has one value a sample} -body {
 
 test read-missing {a missing waveform file fails} -body {
     mcml::char::read_wave [file join $cases no_such_wave.txt]
-} -returnCodes error -match glob -result {*is missing}
+} -returnCodes error -match glob -result {cannot read waveform file*}
 
 test read-garbled {a field that is not a number fails} -body {
     mcml::char::read_wave [file join $cases garbled_wave.txt]

@@ -579,6 +579,76 @@ test hand-need-1 {a missing build file fails with its remedy} -body {
     need_file [file join $scratch mcml_missing.spice]
 } -returnCodes error -match glob -result {*mcml_missing.spice is missing, so the check cannot run; run 'make all' and 'signoff extract*}
 
+
+# Run the bench's circuit for its delay transient and keep the waves
+proc delay_waves {corner} {
+    return [cached waves.$corner [list run_delay_waves $corner]]
+}
+
+# Write the bench's delay transient with wrdata
+proc run_delay_waves {corner} {
+    global bench fixture netlist work
+    need_file $netlist
+    set text [slurp $bench]
+    set cut [string first "\n.control" $text]
+    if {$cut < 0} {
+        error "benches/buf.sp has no control section"
+    }
+    set control [join [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "tran 5p 1n" "wrdata delay.txt v(sel) v(y) v(y_n)" ".endc" ".end" ""] \n]
+    say "running the delay transient at $corner"
+    set folder [file join $work delay_$corner]
+    set deck [compose $corner "[string range $text 0 $cut]$control" [list $fixture $netlist]]
+    mcml::char::run $folder $deck
+    return [mcml::char::read_wave [file join $folder delay.txt]]
+}
+
+# Measure the slowest output edge of the delay transient again
+#
+# The input crosses its middle when the selector passes 0.5. The middle
+# of the DC swing is taken from the settled start of the transient,
+# where one output stands at its 1 and the other at its 0.
+proc slowest_delay_ps {corner} {
+    set wave [delay_waves $corner]
+    set rise [mcml::char::crossing $wave v(sel) 0.5 rise 0]
+    set fall [mcml::char::crossing $wave v(sel) 0.5 fall 0]
+    if {$rise eq "" || $fall eq ""} {
+        error "the selector never crosses 0.5 in the delay transient at $corner"
+    }
+    set middle [expr {([mcml::char::value_at $wave v(y) 0] + [mcml::char::value_at $wave v(y_n) 0]) / 2.0}]
+    set worst 0.0
+    foreach {output first second} {v(y) rise fall v(y_n) fall rise} {
+        foreach {reference direction} [list $rise $first $fall $second] {
+            set time [mcml::char::crossing $wave $output $middle $direction $reference]
+            if {$time eq ""} {
+                error "$output never makes its $direction through [format %.4f $middle] V at $corner"
+            }
+            set worst [expr {max($worst, $time - $reference)}]
+        }
+    }
+    return [expr {$worst * 1e12}]
+}
+
+# Return the slowest A delay of the built Liberty at the bench's point
+#
+# The bench's 31 ps edge is an 18.6 ps slew, and each output carries the
+# A pin capacitance of two buffers.
+proc liberty_delay_ps {corner} {
+    global root
+    set lib [mcml::char::read_liberty [need_file [file join $root build lib mcml_$corner.lib]]]
+    set cell [mcml::char::liberty_cell $lib mcml_buf_1]
+    set load [expr {2 * [mcml::char::number_attribute [mcml::char::liberty_group $cell pin A] capacitance]}]
+    set worst 0.0
+    foreach output {Y Y_N} {
+        foreach kind {cell_rise cell_fall} {
+            set group [mcml::char::liberty_group [mcml::char::arc_timing $cell A $output] $kind]
+            set delay [mcml::char::interpolate [mcml::char::table $group $lib] 0.0186 $load]
+            set worst [expr {max($worst, $delay)}]
+        }
+    }
+    return [expr {$worst * 1e3}]
+}
+
 # Check the extracted cell against the hand model
 
 test hand-cell-1 {every load of the cell is a unit load} -body {
@@ -626,6 +696,25 @@ foreach corner {tt ss} {
     test hand-ratio-$corner "sleep ratio is device leakage over tail current at $corner" -body {
         set hand [expr {[hand_sleep_na $corner] / ([bench_figure $corner tail_ua] * 1e3)}]
         within [bench_figure $corner sleep_ratio] $hand 1.25
+    } -result 1
+}
+
+
+# Check the bench's delay by a second measurement and against Liberty
+
+foreach corner {tt ss} {
+    test hand-delay-$corner "bench delay agrees with a second measurement of its transient at $corner" -body {
+        set again [slowest_delay_ps $corner]
+        set measured [bench_figure $corner delay_ps]
+        say "$corner delay [format %.1f $measured] ps, measured again [format %.1f $again] ps"
+        within $measured $again 1.03
+    } -result 1
+
+    test hand-delay-liberty-$corner "bench delay with buffer loads agrees with Liberty at their pin capacitance at $corner" -body {
+        set table [liberty_delay_ps $corner]
+        set measured [bench_figure $corner delay_ps]
+        say "$corner delay [format %.1f $measured] ps, Liberty at the loads' pin capacitance [format %.1f $table] ps"
+        within $measured $table 1.15
     } -result 1
 }
 

@@ -14,12 +14,7 @@ proc mcml::char::write_job {folder job} {
 
 # Read a dict that a job or a result file holds
 proc mcml::char::read_dict {path} {
-    if {![file readable $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path file]
     if {[catch {lindex $text 0} value] || [catch {dict size $value}]} {
         error "$path does not hold a dict"
     }

@@ -6,12 +6,7 @@
 # name to a list of numbers, with the time under "time". A missing,
 # empty, short or garbled file raises an error.
 proc mcml::char::read_wave {path} {
-    if {![file readable $path]} {
-        error "waveform file $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "waveform file"]
     set lines [split [string trim $text] \n]
 
     # Pass over a heading of comment lines
