@@ -38,7 +38,7 @@ The project needs the command `signoff`, which judges the built library against 
 |---|---|---|---|---|
 | `mcml_buf_1` | `Y = A & SLEEPB`, `Y_N = !A & SLEEPB` | 12.00 × 3.78 µm | 45.36 µm² | drawn, model, swing and sleep checks pass |
 
-The area is the figure `mcml_buf_1.area_um2` of `signoff run signoff/mcml.toml` in the `.ci/run` of a clean clone on 22 December 2026. The kit's `sg13g2_buf_1` covers 7.26 µm², because it has no tail source, no load pair and no sleep control. The other cells of the library are listed in `signoff/pending` until they are built. The measured figures of the buffer and the kit's `sg13g2_buf_1` beside them are in its datasheet, `doc/datasheets/mcml_buf_1.rst`.
+The area is the figure `mcml_buf_1.area_um2` of `signoff run signoff/mcml.toml` in the CI run named in `doc/ci.rst`. The kit's `sg13g2_buf_1` covers 7.26 µm², because it has no tail source, no load pair and no sleep control. The other cells of the library are listed in `signoff/pending` until they are built. The measured figures of the buffer and the kit's `sg13g2_buf_1` beside them are in its datasheet, `doc/datasheets/mcml_buf_1.rst`.
 
 ### Pins of a single-level slice
 
