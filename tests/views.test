@@ -246,13 +246,13 @@ test truncated-1 {every cut of the draft fails} -body {
 test truncated-2 {a copy without its last brace fails on reading} -body {
     set path [scratch [string range [string trimright $draft_text] 0 end-1]]
     mcml::char::read_liberty $path
-} -returnCodes error -match glob -result {* ends inside library (mcml_tt), opened at line 1}
+} -returnCodes error -match glob -result {* ends inside library (mcml_tt), opened at line 2}
 
 test truncated-3 {a copy cut inside a table fails on reading} -body {
     set cut [string first {"0.0650, 0.0750} $draft_text]
     set path [scratch [string range $draft_text 0 [expr {$cut + 8}]]]
     mcml::char::read_liberty $path
-} -returnCodes error -match glob -result {*line 58: unexpected '"'*}
+} -returnCodes error -match glob -result {*line 59: unexpected '"'*}
 
 # Convert each operator form of a function
 
