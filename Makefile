@@ -8,7 +8,9 @@ BUILD := build
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SLICE := $(wildcard tcl/slice/*.tcl)
 LOOP := $(wildcard tcl/loop/*.tcl)
-CHAR := $(wildcard tcl/char/*.tcl) benches/bias_fixture.sp
+CHAR := $(addprefix tcl/char/,spice.tcl cells.tcl measure.tcl decks.tcl run.tcl library.tcl \
+	jobs.tcl job.tcl characterise.tcl pkgIndex.tcl) benches/bias_fixture.sp
+MODEL := $(addprefix tcl/char/,liberty.tcl verilog.tcl write_verilog.tcl)
 WORKERS ?= $(shell nproc)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
@@ -54,7 +56,7 @@ $(LIBS) &: $(SPICE) $(LEF) $(CHAR) $(wildcard cells/*/*.tcl)
 	MCML_WORKERS=$(WORKERS) tclsh tcl/char/characterise.tcl $(BUILD)/char $(BUILD)/lib $(CELLS)
 
 # Write a cell's Verilog model from the typical Liberty file
-$(BUILD)/verilog/%.v: $(BUILD)/lib/mcml_tt.lib cells/$$*/$$*.cdl $(CHAR)
+$(BUILD)/verilog/%.v: $(BUILD)/lib/mcml_tt.lib cells/$$*/$$*.cdl $(MODEL)
 	tclsh tcl/char/write_verilog.tcl $(BUILD)/lib/mcml_tt.lib cells/$*/$*.cdl $@
 
 # Copy freshly built LEF, CDL, Liberty and Verilog over the committed views

@@ -183,15 +183,15 @@ test expr-precedence {XOR binds before AND, and AND before OR} -body {
 
 test expr-unknown-pin {a pin without a level fails} -body {
     mcml::char::evaluate {A & C} {A 1 B 1}
-} -returnCodes error -match glob -result {*reads C*}
+} -returnCodes error -match glob -result {*pin C}
 
 test expr-bad-level {a level other than 0 or 1 fails} -body {
     mcml::char::evaluate {A} {A x}
 } -returnCodes error -match glob -result {*not 0 or 1}
 
 test expr-bad-character {a character Liberty does not allow fails} -body {
-    mcml::char::tcl_expr {A; exit}
-} -returnCodes error -match glob -result {*does not allow}
+    mcml::char::evaluate {A; exit} {A 1}
+} -returnCodes error -match glob -result {*no Liberty operator or name}
 
 test arcs-buffer {the buffer has one A arc and one SLEEPB arc for each output} -body {
     lmap arc [mcml::char::arcs [mcml::char::function buf]] {mcml::char::arc_name $arc}

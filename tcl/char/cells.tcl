@@ -39,57 +39,14 @@ proc mcml::char::input_pins {spec} {
     return [concat $pins [dict get $spec cmos]]
 }
 
-# Turn a Liberty function into a Tcl expression
-#
-# Liberty writes AND as &, * or a space, OR as | or +, and NOT as a
-# leading ! or a trailing quote.
-proc mcml::char::tcl_expr {function} {
-    if {![regexp {^[A-Za-z0-9_ !&|^*+'()]+$} $function]} {
-        error "the function '$function' holds a character that Liberty does not allow"
-    }
-    set text [string map {* & + |} $function]
-
-    # Move each trailing quote to a leading !
-    while {[regexp -indices {([A-Za-z_][A-Za-z0-9_]*|\))\s*'} $text all operand]} {
-        lassign $operand start end
-        if {[string index $text $end] eq ")"} {
-            set depth 0
-            for {set i $end} {$i >= 0} {incr i -1} {
-                switch -- [string index $text $i] {
-                    ")" { incr depth }
-                    "(" { incr depth -1 }
-                }
-                if {$depth == 0} {
-                    set start $i
-                    break
-                }
-            }
-        }
-        set operand [string range $text $start $end]
-        set text [string replace $text $start [lindex $all 1] "(!$operand)"]
-    }
-
-    # Read a space between operands as AND
-    regsub -all {([A-Za-z0-9_)])\s+(?=[A-Za-z_(!])} $text {\1 \& } text
-    regsub -all {&} $text {\&\&} text
-    regsub -all {\|} $text {||} text
-    regsub -all {([A-Za-z_][A-Za-z0-9_]*)} $text {$v(\1)} text
-    return $text
-}
-
 # Evaluate a Liberty function for a dict of pin levels
 proc mcml::char::evaluate {function levels} {
-    set expression [tcl_expr $function]
-    array set v $levels
-    foreach {whole name} [regexp -all -inline {\$v\(([A-Za-z0-9_]+)\)} $expression] {
-        if {![info exists v($name)]} {
-            error "the function '$function' reads $name, which has no level"
-        }
-        if {$v($name) ni {0 1}} {
-            error "pin $name has the level '$v($name)', not 0 or 1"
+    dict for {pin level} $levels {
+        if {$level ni {0 1}} {
+            error "pin $pin has the level '$level', not 0 or 1"
         }
     }
-    return [expr "($expression) ? 1 : 0"]
+    return [evaluate_function [parse_function $function] $levels]
 }
 
 # Return every vector of the logic inputs as a list of level dicts

@@ -46,17 +46,6 @@ proc mcml::char::kit_libraries {} {
     return [dict map {corner name} $kit_files {file join $folder $name}]
 }
 
-# Return the whole text of a file, or fail naming it
-proc mcml::char::read_text {path what} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read $what $path: $channel"
-    }
-    fconfigure $channel -encoding utf-8
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Read a sign-off run from its report.json and spec/values.csv
 #
 # The result holds the report's name, version, verdict, figures and

@@ -51,6 +51,17 @@ proc mcml::char::header {name} {
     return [join $lines \n]
 }
 
+# Return the whole text of a file, or fail naming it
+proc mcml::char::read_text {path what} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $what $path: $channel"
+    }
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Run one deck in its own folder and return what ngspice printed
 #
 # The kit's .spiceinit is copied beside the deck with one thread set,
