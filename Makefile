@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SLICE := $(wildcard tcl/slice/*.tcl)
 LOOP := $(wildcard tcl/loop/*.tcl)
 CHAR := $(addprefix tcl/char/,spice.tcl cells.tcl measure.tcl decks.tcl run.tcl library.tcl \
-	jobs.tcl job.tcl characterise.tcl pkgIndex.tcl) benches/bias_fixture.sp
+	jobs.tcl job.tcl characterise.tcl pkgIndex.tcl verilog.tcl) benches/bias_fixture.sp
 MODEL := $(addprefix tcl/char/,liberty.tcl verilog.tcl write_verilog.tcl)
 WORKERS ?= $(shell nproc)
 
