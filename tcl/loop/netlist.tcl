@@ -70,3 +70,47 @@ proc mcml::loop::gated_cdl {params source} {
     lappend lines ".ENDS $cell"
     return "[join $lines \n]\n"
 }
+
+# Write the CDL of the bias cell from its parameters
+#
+# Every finger is its own instance. The reference resistor is the kit's
+# rppd subcircuit with its substrate as the third node.
+proc mcml::loop::bias_cdl {params source} {
+    set cell [dict get $params cell]
+    set ports [mcml::slice::bias_ports]
+    set directions [mcml::slice::bias_pin_info]
+    set lines {}
+
+    # Head the file
+    lappend lines "* $cell schematic, written by tcl/loop/netlist.tcl from $source"
+    lappend lines ".SUBCKT $cell [join $ports]"
+    set info {}
+    foreach port $ports {
+        lappend info $port:[dict get $directions $port]
+    }
+    lappend lines "*.PININFO [join $info]"
+
+    # List every finger of every device
+    foreach entry [mcml::slice::bias_devices $params] {
+        dict with entry {
+            if {$kind eq "rppd"} {
+                lappend lines "X$name $d $s $b rppd w=[um $w] l=[um $l]"
+                continue
+            }
+            for {set f 1} {$f <= $nf} {incr f} {
+                lappend lines [device ${name}_$f $d $g $s $b $kind $w $l]
+            }
+        }
+    }
+
+    lappend lines ".ENDS $cell"
+    return "[join $lines \n]\n"
+}
+
+# Write the CDL of any cell from its parameters
+proc mcml::loop::cdl {params source} {
+    if {[dict exists $params function] && [dict get $params function] eq "bias"} {
+        return [bias_cdl $params $source]
+    }
+    return [gated_cdl $params $source]
+}

@@ -12,7 +12,7 @@ lassign $argv source out
 
 # Write the netlist
 set params [mcml::slice::read_source $source]
-set text [mcml::loop::gated_cdl $params $source]
+set text [mcml::loop::cdl $params $source]
 file mkdir [file dirname $out]
 set channel [open $out w]
 puts -nonewline $channel $text
