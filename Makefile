@@ -3,13 +3,14 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-CELLS := mcml_buf_1
+CELLS := mcml_buf_1 mcml_bias_1
+LOGIC := mcml_buf_1
 BUILD := build
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SLICE := $(wildcard tcl/slice/*.tcl)
 LOOP := $(wildcard tcl/loop/*.tcl)
 CHAR := $(addprefix tcl/char/,spice.tcl cells.tcl measure.tcl decks.tcl run.tcl library.tcl \
-	jobs.tcl job.tcl characterise.tcl pkgIndex.tcl verilog.tcl) benches/bias_fixture.sp
+	jobs.tcl job.tcl characterise.tcl pkgIndex.tcl verilog.tcl) benches/bias_fixture.sp signoff/mcml.toml
 MODEL := $(addprefix tcl/char/,liberty.tcl verilog.tcl write_verilog.tcl)
 WORKERS ?= $(shell nproc)
 
@@ -18,7 +19,7 @@ LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 CDL := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).cdl)
 SPICE := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBS := $(BUILD)/lib/mcml_tt.lib $(BUILD)/lib/mcml_ss.lib
-VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+VERILOG := $(LOGIC:%=$(BUILD)/verilog/%.v)
 
 .PHONY: all layouts extracted liberty models views datasheets test clean
 .DELETE_ON_ERROR:
@@ -50,10 +51,10 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract signoff/mcml.toml $*
 	@test -s $@
 
-# Characterise every cell at every corner
+# Characterise every logic cell at every corner, on the bias cell's fixture
 $(LIBS) &: $(SPICE) $(LEF) $(CHAR) $(wildcard cells/*/*.tcl)
 	rm -rf $(BUILD)/char
-	MCML_WORKERS=$(WORKERS) tclsh tcl/char/characterise.tcl $(BUILD)/char $(BUILD)/lib $(CELLS)
+	MCML_WORKERS=$(WORKERS) tclsh tcl/char/characterise.tcl $(BUILD)/char $(BUILD)/lib $(LOGIC)
 
 # Write a cell's Verilog model from the typical Liberty file
 $(BUILD)/verilog/%.v: $(BUILD)/lib/mcml_tt.lib cells/$$*/$$*.cdl $(MODEL)
@@ -64,6 +65,8 @@ views: all
 	for c in $(CELLS); do \
 		cp $(BUILD)/lef/$$c.lef lef/$$c.lef; \
 		cp $(BUILD)/cells/$$c/$$c.cdl cells/$$c/$$c.cdl; \
+	done
+	for c in $(LOGIC); do \
 		cp $(BUILD)/verilog/$$c.v verilog/$$c.v; \
 	done
 	cp $(LIBS) lib/
@@ -73,7 +76,7 @@ datasheets:
 	@test -n "$(SIGNOFF_RUN)" -a -n "$(SLEW_PS)" || { \
 		echo 'usage: make datasheets SIGNOFF_RUN="signoff run ... of commit ..., DATE" SLEW_PS=PS [LOAD_FF=FF]' >&2; \
 		exit 2; }
-	for c in $(CELLS); do \
+	for c in $(LOGIC); do \
 		tclsh tcl/char/write_datasheet.tcl -slew_ps $(SLEW_PS) $(if $(LOAD_FF),-load_ff $(LOAD_FF)) \
 			$$c "$(SIGNOFF_RUN)" doc/datasheets/$$c.rst || exit 1; \
 	done

@@ -4,8 +4,9 @@ MCML gated buffer mcml_buf_1 at a fan-out of two
 vdut vdd 0 {vdd}
 vfan vfan 0 {vdd}
 
-* Bias every cell from one fixture
-xbias VRFP VRFN 0 mcml_bias_ideal vdd={vdd}
+* Bias every cell from the bias cell on its own supply
+xbias bias_iref bias_vdd VRFP VRFN bias_vdd 0 mcml_bias_1
+xbiasref bias_iref bias_vdd 0 mcml_bias_reference vdd={vdd}
 
 * Select the input level and the sleep state
 *
@@ -92,15 +93,16 @@ set swing_yn = $&swing_yn
 * input slew of the kit's tables, so the kit's cells compare at the same.
 tran 5p 1n
 
-* Refuse a transient in which the fixture did not hold VRFP
+* Refuse a transient in which the bias cell did not hold VRFP
 *
-* The fixture's amplifier is an ideal source, so VRFP moves only if the
-* fixture itself oscillates, and then no edge of the buffer is valid.
+* The edges of three buffers move VRFP by about 1 mV, so a move past
+* 5 mV means that the bias loop rings, and then no edge of the
+* buffer is valid.
 let bias_drift = vecmax(v(vrfp)) - vecmin(v(vrfp))
 set bias_steady = 1
 if bias_drift > 5m
   set bias_steady = 0
-  echo "buf: VRFP moved by $&bias_drift V during the delay transient, so the fixture is not steady and delay_ps and toggle_ghz are not measured"
+  echo "buf: VRFP moved by $&bias_drift V during the delay transient, so the bias cell is not steady and delay_ps and toggle_ghz are not measured"
 end
 
 * Time the crossings of every output edge

@@ -10,9 +10,6 @@ namespace eval mcml::char {
     # Largest time step of a transient, in s
     variable step_s 10e-12
 
-    # Fixture line, as signoff/mcml.toml places it around every cell
-    variable fixture "xbias VRFP VRFN 0 mcml_bias_ideal vdd={vdd}"
-
     # Frequency of the bias pins' admittance, in Hz
     variable probe_hz 1e8
 
@@ -58,15 +55,61 @@ proc mcml::char::dut_line {netlist cell} {
     return "xdut [join $nodes] $cell"
 }
 
+# Return the fixture of the sign-off configuration
+#
+# The fixture is read from the [library] table of signoff/mcml.toml, so
+# that every cell is characterised in exactly the circuit that signoff
+# places around it. The node VSS becomes ground, as the cell's VSS is.
+proc mcml::char::fixture {config} {
+    set text [read_text $config "sign-off configuration"]
+    if {![regexp {\n\[library\]\n(.*?)(\n\[|$)} $text -> table]} {
+        error "$config has no \[library\] table"
+    }
+    if {![regexp {\nfixture\s*=\s*"""\n(.*?)"""} $table -> body]} {
+        error "the \[library\] table of $config has no fixture in triple quotes"
+    }
+    set lines {}
+    foreach line [split [string trim $body] \n] {
+        set words [regexp -inline -all {\S+} $line]
+        if {[llength $words] < 2} {
+            error "fixture line '$line' of $config is not an element"
+        }
+        lappend lines [join [lmap word $words {expr {$word eq "VSS" ? 0 : $word}}]]
+    }
+    if {[llength $lines] == 0} {
+        error "the fixture of $config is empty"
+    }
+    return $lines
+}
+
+# Return the extracted netlists of the project's cells in a fixture
+proc mcml::char::fixture_netlists {root lines} {
+    set netlists {}
+    foreach line $lines {
+        set name [lindex [lsearch -all -inline -not -regexp $line {=}] end]
+        if {[file exists [file join $root cells $name $name.tcl]]} {
+            set path [file join $root build extracted $name.spice]
+            if {![file readable $path]} {
+                error "the fixture's cell $name has no extracted netlist $path; run signoff extract first"
+            }
+            lappend netlists $path
+        }
+    }
+    return $netlists
+}
+
 # Return the head of a deck that every characterisation run shares
 proc mcml::char::deck_head {title corner netlist cell} {
-    variable fixture
     variable root
+    set fixture [fixture [file join $root signoff mcml.toml]]
     set lines [list "* $title" [header $corner]]
     lappend lines ".include [file join $root benches bias_fixture.sp]"
+    foreach path [fixture_netlists $root $fixture] {
+        lappend lines ".include $path"
+    }
     lappend lines ".include [file normalize $netlist]"
     lappend lines "vsupply VDD 0 {vdd}"
-    lappend lines $fixture
+    lappend lines {*}$fixture
     lappend lines [dut_line $netlist $cell]
     return $lines
 }
