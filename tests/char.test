@@ -260,4 +260,41 @@ test ports-missing-netlist {a missing netlist fails} -body {
     mcml::char::subckt_ports [file join $cases no_such.spice] mcml_buf_1
 } -returnCodes error -match glob -result {*missing*}
 
+# Read the fixture of the sign-off configuration
+
+test fixture-lines {the library's fixture is read with VSS as ground} -body {
+    mcml::char::fixture [file join $cases fixture_good.toml]
+} -result {{xbias bias_iref bias_vdd VRFP VRFN bias_vdd 0 mcml_bias_1} {xbiasref bias_iref bias_vdd 0 mcml_bias_reference vdd={vdd}}}
+
+test fixture-none {a library without a fixture fails, though a cell has one} -body {
+    mcml::char::fixture [file join $cases fixture_none.toml]
+} -returnCodes error -match glob -result {the \[library\] table of *fixture_none.toml has no fixture in triple quotes}
+
+test fixture-empty {an empty fixture fails} -body {
+    mcml::char::fixture [file join $cases fixture_empty.toml]
+} -returnCodes error -match glob -result {the fixture of *fixture_empty.toml is empty}
+
+test fixture-no-library {a configuration without a library table fails} -body {
+    mcml::char::fixture [file join $cases fixture_no_library.toml]
+} -returnCodes error -match glob -result {*fixture_no_library.toml has no \[library\] table}
+
+test fixture-missing {a missing configuration fails} -body {
+    mcml::char::fixture [file join $cases fixture_missing.toml]
+} -returnCodes error -match glob -result {cannot read sign-off configuration *fixture_missing.toml*}
+
+test fixture-cells-1 {a fixture of foreign subcircuits needs no netlist} -body {
+    mcml::char::fixture_netlists $root [list "xbiasref a b 0 mcml_bias_reference vdd={vdd}"]
+} -result {}
+
+test fixture-cells-2 {an own cell of the fixture without its netlist fails} -setup {
+    set scratch [file join $root build tests char_fixture]
+    file delete -force $scratch
+    file mkdir [file join $scratch cells mcml_bias_1]
+    close [open [file join $scratch cells mcml_bias_1 mcml_bias_1.tcl] w]
+} -body {
+    mcml::char::fixture_netlists $scratch [list "xbias a b VRFP VRFN b 0 mcml_bias_1"]
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {the fixture's cell mcml_bias_1 has no extracted netlist *; run signoff extract first}
+
 cleanupTests

@@ -12,6 +12,8 @@ package require mcml::char
 set bench [file join $root benches buf.sp]
 set fixture [file join $root benches bias_fixture.sp]
 set netlist [file join $root build extracted mcml_buf_1.spice]
+set bias_netlist [file join $root build extracted mcml_bias_1.spice]
+set config [file join $root signoff mcml.toml]
 set work [file join $root build tests hand]
 
 # Return the whole text of a file
@@ -167,6 +169,9 @@ proc devices {text} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields 4]] eq "rppd"} {
+            continue
+        }
         if {[llength $fields] < 6} {
             error "garbled device line '$line'"
         }
@@ -244,10 +249,11 @@ proc bench_log {corner} {
 
 # Run the bench deck under the corner header
 proc run_bench {corner} {
-    global bench fixture netlist work
+    global bench fixture netlist bias_netlist work
     need_file $netlist
+    need_file $bias_netlist
     say "running benches/buf.sp at $corner"
-    set deck [compose $corner [slurp $bench] [list $fixture $netlist]]
+    set deck [compose $corner [slurp $bench] [list $fixture $bias_netlist $netlist]]
     return [mcml::char::run [file join $work bench_$corner] $deck]
 }
 
@@ -268,7 +274,8 @@ proc hand_log {corner} {
 
 # Run the single devices beside the fixture
 proc run_hand {corner} {
-    global fixture work
+    global fixture bias_netlist config work
+    need_file $bias_netlist
     set found [cell_devices]
     set g1 [gated_by $found sg13_lv_pmos SLEEPB]
     set g2 [gated_by $found sg13_lv_nmos SLEEPB]
@@ -283,7 +290,7 @@ proc run_hand {corner} {
         "" \
         "* Supply every device from VDD and bias from the fixture" \
         "vsup vdd 0 {vdd}" \
-        "xbias VRFP VRFN 0 mcml_bias_ideal vdd={vdd}" \
+        {*}[mcml::char::fixture $config] \
         "" \
         "* Sweep the drop across one unit load" \
         "vdrop vdd d 0.4" \
@@ -318,7 +325,7 @@ proc run_hand {corner} {
         ""] \n]
     set folder [file join $work hand_$corner]
     file delete -force [file join $folder load.txt]
-    set log [mcml::char::run $folder [compose $corner $body [list $fixture]]]
+    set log [mcml::char::run $folder [compose $corner $body [list $fixture $bias_netlist]]]
     return [list $log [read_sweep [file join $folder load.txt]]]
 }
 
@@ -366,26 +373,50 @@ proc hand_sleep_na {corner} {
     return [expr {$loads * [figure $values off_na] + [figure $values g1_na] + [figure $values g2_na]}]
 }
 
-# Predict the tail current from the fixture's mirror ratio
+# Return the summed W/L of devices
+proc strength {found} {
+    set total 0.0
+    foreach device $found {
+        set total [expr {$total + [dict get $device w] / [dict get $device l]}]
+    }
+    return $total
+}
+
+# Return the devices of one kind with a gate and a drain or source net
+proc gate_drain {found model gate drain} {
+    set result {}
+    foreach device [gated_by $found $model $gate] {
+        if {[string equal -nocase [dict get $device d] $drain] || [string equal -nocase [dict get $device s] $drain]} {
+            lappend result $device
+        }
+    }
+    if {[llength $result] == 0} {
+        error "no $model has its gate on $gate and a drain on $drain"
+    }
+    return $result
+}
+
+# Predict a unit tail's current from IREF and the mirror ratios
+#
+# IREF flows into the reference diode NR, which the NMOS UPN mirrors
+# into the PMOS diode PG, which the PMOS sources mirror into the VRFN
+# diode. Each ratio is the summed W/L of the extracted devices, all of
+# one length, and the buffer's tails mirror the VRFN diode.
 proc hand_tail_ua {} {
-    global fixture
-    set text [slurp $fixture]
-    if {![regexp -line {^iref\s+\S+\s+VRFN\s+([0-9.]+)u\s*$} $text -> iref]} {
+    global fixture bias_netlist
+    if {![regexp -line {^iset\s+\S+\s+\S+\s+([0-9.]+)u\s*$} [slurp $fixture] -> iref]} {
         error "the fixture's IREF line is not found in $fixture"
     }
-    set reference [gated_by [devices [join [lsearch -all -inline -regexp [split $text \n] {^xref\s}] \n]] sg13_lv_nmos VRFN]
+    set bias [devices [slurp [need_file $bias_netlist]]]
+    set reference [gate_drain $bias sg13_lv_nmos nr nr]
+    set up [gate_drain $bias sg13_lv_nmos nr pg]
+    set diode [gate_drain $bias sg13_lv_pmos pg pg]
+    set sources [gate_drain $bias sg13_lv_pmos pg VRFN]
+    set vrfn [gate_drain $bias sg13_lv_nmos VRFN VRFN]
     set tails [gated_by [cell_devices] sg13_lv_nmos VRFN]
-    if {[llength $reference] != 1 || [llength $tails] == 0} {
-        error "the fixture has [llength $reference] mirror devices and the cell [llength $tails] tails"
-    }
-    set reference [lindex $reference 0]
-    set ratio 0.0
-    foreach tail $tails {
-        if {[dict get $tail l] != [dict get $reference l]} {
-            error "tail [dict get $tail name] is [dict get $tail l] um long and the mirror [dict get $reference l] um, so the ratio is no estimate"
-        }
-        set ratio [expr {$ratio + [dict get $tail w] / [dict get $reference w]}]
-    }
+    set ratio [expr {[strength $up] / [strength $reference] * [strength $sources] / [strength $diode] \
+        * [strength $tails] / [strength $vrfn]}]
+    say "unit tail by mirror ratios: [format %.3g $iref] uA times [format %.3f $ratio]"
     return [expr {$iref * $ratio}]
 }
 
@@ -399,8 +430,9 @@ proc reach_at {corner ghz} {
 
 # Run the bench's circuit with a square wave of its own
 proc run_reach {corner ghz} {
-    global bench fixture netlist work
+    global bench fixture netlist bias_netlist work
     need_file $netlist
+    need_file $bias_netlist
     set text [slurp $bench]
     set cut [string first "\n.control" $text]
     if {$cut < 0} {
@@ -429,7 +461,7 @@ proc run_reach {corner ghz} {
         ".end" \
         ""] \n]
     say "running a square wave at [format %.4g $ghz] GHz at $corner"
-    set deck [compose $corner "[string range $text 0 $cut]$control" [list $fixture $netlist]]
+    set deck [compose $corner "[string range $text 0 $cut]$control" [list $fixture $bias_netlist $netlist]]
     set values [mcml::char::values [mcml::char::run [file join $work reach_${corner}_$ghz] $deck]]
     if {[figure $values pp_vrfp] > 5e-3} {
         error "VRFP moved by [figure $values pp_vrfp] V at $ghz GHz, so the fixture is not steady"
@@ -571,6 +603,10 @@ test hand-devices-4 {a length not in um fails} -body {
     devices "X4 Y vp VDD VDD sg13_lv_pmos w=800n l=0.13u\n"
 } -returnCodes error -result {length '800n' is not given in um}
 
+test hand-devices-6 {a resistor line is passed over} -body {
+    llength [devices "X1 a b VSS rppd w=0.5u l=18.1u\nX2 d g s b sg13_lv_nmos w=0.5u l=0.13u"]
+} -result 1
+
 test hand-devices-5 {a netlist with no device fails} -body {
     devices "* nothing\n"
 } -returnCodes error -result {the netlist holds no device}
@@ -587,8 +623,9 @@ proc delay_waves {corner} {
 
 # Write the bench's delay transient with wrdata
 proc run_delay_waves {corner} {
-    global bench fixture netlist work
+    global bench fixture netlist bias_netlist work
     need_file $netlist
+    need_file $bias_netlist
     set text [slurp $bench]
     set cut [string first "\n.control" $text]
     if {$cut < 0} {
@@ -598,7 +635,7 @@ proc run_delay_waves {corner} {
         "tran 5p 1n" "wrdata delay.txt v(sel) v(y) v(y_n)" ".endc" ".end" ""] \n]
     say "running the delay transient at $corner"
     set folder [file join $work delay_$corner]
-    set deck [compose $corner "[string range $text 0 $cut]$control" [list $fixture $netlist]]
+    set deck [compose $corner "[string range $text 0 $cut]$control" [list $fixture $bias_netlist $netlist]]
     mcml::char::run $folder $deck
     return [mcml::char::read_wave [file join $folder delay.txt]]
 }
@@ -649,6 +686,129 @@ proc liberty_delay_ps {corner} {
     return [expr {$worst * 1e3}]
 }
 
+# Imply a phase margin from the overshoot of a step response
+#
+# A loop of two poles whose step overshoots by a share Mp has a damping
+# factor zeta = -ln(Mp) / sqrt(pi^2 + ln(Mp)^2), and its phase margin is
+# atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
+proc implied_margin {overshoot} {
+    need_number overshoot $overshoot
+    if {$overshoot <= 0 || $overshoot >= 1} {
+        error "overshoot $overshoot is outside 0 to 1, so no margin can be implied"
+    }
+    set pi [expr {acos(-1)}]
+    set ln [expr {log($overshoot)}]
+    set zeta [expr {-$ln / sqrt($pi * $pi + $ln * $ln)}]
+    set root [expr {sqrt(sqrt(1 + 4 * $zeta ** 4) - 2 * $zeta ** 2)}]
+    return [expr {atan(2 * $zeta / $root) * 180 / $pi}]
+}
+
+# Measure the overshoot of a falling step from its wave
+#
+# The step starts at 20 ns. The level before it is read at 19 ns, the
+# settled level at 99 ns and the undershoot anywhere between.
+proc step_overshoot {wave name} {
+    set before [mcml::char::value_at $wave $name 19e-9]
+    set after [mcml::char::value_at $wave $name 99e-9]
+    if {$before - $after < 1e-4} {
+        error "the step moves $name by [format %.3g [expr {$before - $after}]] V, too little to judge"
+    }
+    set lowest $after
+    foreach time [mcml::char::column $wave time] value [mcml::char::column $wave $name] {
+        if {$time > 20e-9 && $time < 99e-9} {
+            set lowest [expr {min($lowest, $value)}]
+        }
+    }
+    return [expr {($after - $lowest) / ($before - $after)}]
+}
+
+# Write a run folder of the bias bench as signoff lays it out
+proc bias_folder {corner} {
+    global root fixture netlist bias_netlist work
+    set folder [file join $work bias_$corner]
+    file mkdir $folder
+    spill [file join $folder cells.spice] "[slurp [need_file $bias_netlist]]\n[slurp [need_file $netlist]]"
+    spill [file join $folder run.sp] [compose $corner [slurp [file join $root benches bias.sp]] [list $fixture cells.spice]]
+    return $folder
+}
+
+# Return the bench's phase margin with one buffer on VRFP
+proc bench_margin {corner} {
+    return [cached margin.$corner [list run_margin $corner]]
+}
+
+# Run the bench's loop-gain script on a run folder of its own
+proc run_margin {corner} {
+    global root
+    set folder [bias_folder $corner]
+    say "running benches/bias_loop.tcl at $corner"
+    set output [exec env SIGNOFF_DIR=$folder SIGNOFF_NETLIST=[file join $folder cells.spice] \
+        tclsh [file join $root benches bias_loop.tcl] 2>@1]
+    return [figure [mcml::char::values $output] pm_small_deg]
+}
+
+# Return the VRFP wave after a small current step, with one buffer on VRFP
+proc step_wave {corner} {
+    return [cached step.$corner [list run_step $corner]]
+}
+
+# Pull 0.5 uA from VRFP and keep its wave
+proc run_step {corner} {
+    global fixture netlist bias_netlist work
+    need_file $netlist
+    need_file $bias_netlist
+    set body [join [list \
+        "Bias loop step with one buffer" \
+        "vbias bvdd 0 {vdd}" \
+        "vgroup gvdd 0 {vdd}" \
+        "xref iref rvdd 0 mcml_bias_reference vdd={vdd}" \
+        "xbias iref bvdd VRFP VRFN bvdd 0 mcml_bias_1" \
+        "va A 0 {vdd}" \
+        "van A_N 0 {vdd - 0.4}" \
+        "xcell A A_N y y_n gvdd VRFP VRFN gvdd 0 mcml_buf_1" \
+        "istep VRFP 0 pulse(0 0.5u 20n 100p 100p 1 2)" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 20p 100n" \
+        "wrdata step.txt v(vrfp)" \
+        ".endc" \
+        ".end" ""] \n]
+    say "running the VRFP step at $corner"
+    set folder [file join $work step_$corner]
+    mcml::char::run $folder [compose $corner $body [list $fixture $bias_netlist $netlist]]
+    return [mcml::char::read_wave [file join $folder step.txt]]
+}
+
+# Check the margin formula and the overshoot reader
+
+test hand-margin-1 {an overshoot of 16.3 % implies 51.8 degrees} -body {
+    format %.1f [implied_margin 0.163]
+} -result 51.8
+
+test hand-margin-2 {a smaller overshoot implies a larger margin} -body {
+    expr {[implied_margin 0.05] > [implied_margin 0.2]}
+} -result 1
+
+test hand-margin-3 {no overshoot fails} -body {
+    implied_margin 0
+} -returnCodes error -result {overshoot 0 is outside 0 to 1, so no margin can be implied}
+
+test hand-margin-4 {a garbled overshoot fails} -body {
+    implied_margin x
+} -returnCodes error -result {overshoot 'x' is not a number}
+
+test hand-step-1 {the undershoot is taken against the settled step} -body {
+    set wave [dict create time {0 19e-9 21e-9 30e-9 99e-9 100e-9} v(x) {1.0 1.0 0.8 0.85 0.9 0.9}]
+    format %.2f [step_overshoot $wave v(x)]
+} -result 1.00
+
+test hand-step-2 {a step too small to judge fails} -body {
+    set wave [dict create time {0 19e-9 99e-9 100e-9} v(x) {1.0 1.0 0.99995 0.99995}]
+    step_overshoot $wave v(x)
+} -returnCodes error -match glob -result {the step moves v(x) by *too little to judge}
+
 # Check the extracted cell against the hand model
 
 test hand-cell-1 {every load of the cell is a unit load} -body {
@@ -679,10 +839,10 @@ foreach corner {tt ss} {
         within [bench_figure $corner swing_max_v] [hand_swing $corner] 1.03
     } -result 1
 
-    test hand-tail-$corner "tail current follows the fixture's mirror at $corner" -body {
+    test hand-tail-$corner "tail current follows IREF through the bias cell's mirrors at $corner" -body {
         set hand [hand_tail_ua]
         set measured [bench_figure $corner tail_ua]
-        say "$corner tail [format %.2f $measured] uA, by mirror ratio [format %.2f $hand] uA"
+        say "$corner tail [format %.2f $measured] uA, by mirror ratios [format %.2f $hand] uA"
         within $measured $hand 1.15
     } -result 1
 
@@ -743,5 +903,15 @@ test hand-toggle-tt-3 {output misses 90 % 4 % above the rate at tt} -body {
     say "tt reach [format %.4f $reach] at [format %.4g $ghz] GHz"
     toggles [reach_at tt $ghz]
 } -result 0
+
+# Check the bias loop's margin by the overshoot of a step
+
+test hand-pm-tt {the bench's margin with one buffer agrees with its step overshoot at tt} -body {
+    set margin [bench_margin tt]
+    set overshoot [step_overshoot [step_wave tt] v(vrfp)]
+    set implied [implied_margin $overshoot]
+    say "tt loop margin [format %.1f $margin] degrees, step overshoot [format %.1f [expr {$overshoot * 100}]] % implies [format %.1f $implied] degrees"
+    expr {abs($margin - $implied) <= 8}
+} -result 1
 
 cleanupTests

@@ -101,4 +101,47 @@ test netlist-15 {drive 2 fails} -body {
     mcml::loop::gated_cdl [dict replace $known drive 2] known
 } -returnCodes error -match glob -result {gated cell drive 2 is not built yet*}
 
+# Check the bias cell's netlist
+
+set bias [mcml::slice::read_source [file join $root cells mcml_bias_1 mcml_bias_1.tcl]]
+set bias_cdl [mcml::loop::cdl $bias cells/mcml_bias_1/mcml_bias_1.tcl]
+
+test netlist-bias-1 {committed bias cell matches its committed CDL} -body {
+    string equal $bias_cdl [slurp [file join $root cells mcml_bias_1 mcml_bias_1.cdl]]
+} -result 1
+
+test netlist-bias-2 {every finger of the device list is one instance} -body {
+    set fingers 0
+    foreach device [mcml::slice::bias_devices $bias] {
+        if {[dict get $device kind] ne "rppd"} {
+            incr fingers [dict get $device nf]
+        }
+    }
+    expr {[device_count $bias_cdl] == $fingers}
+} -result 1
+
+test netlist-bias-3 {the resistor is the kit's rppd with its substrate} -body {
+    lsearch -all -inline -regexp [split $bias_cdl \n] {^X}
+} -result {{XR1 VDD REF VSS rppd w=0.5u l=18.1u}}
+
+test netlist-bias-4 {no instance has a multiplier} -body {
+    lsearch -all -inline -regexp [split $bias_cdl \n] {\ym=}
+} -result {}
+
+test netlist-bias-5 {the pins are the bias cell's, with VRFP and VRFN as outputs} -body {
+    lrange [split $bias_cdl \n] 1 2
+} -result {{.SUBCKT mcml_bias_1 IREF SLEEPB VRFP VRFN VDD VSS} {*.PININFO IREF:I SLEEPB:I VRFP:O VRFN:O VDD:B VSS:B}}
+
+test netlist-bias-6 {a garbled bias parameter is refused} -body {
+    set garbled $bias
+    dict set garbled mirror nf 2.5
+    mcml::loop::cdl $garbled test
+} -returnCodes error -result {amplifier mirror finger count 2.5 is not a positive whole number}
+
+test netlist-bias-7 {a resistor below the kit's width is refused} -body {
+    set narrow $bias
+    dict set narrow resistor w 0.45
+    mcml::loop::cdl $narrow test
+} -returnCodes error -match glob -result {reference resistor 0.45 by * um is below 0.5 um or off the 10 nm step}
+
 cleanupTests

@@ -65,7 +65,7 @@ proc mcml::char::fixture {config} {
     if {![regexp {\n\[library\]\n(.*?)(\n\[|$)} $text -> table]} {
         error "$config has no \[library\] table"
     }
-    if {![regexp {\nfixture\s*=\s*"""\n(.*?)"""} $table -> body]} {
+    if {![regexp {\nfixture\s*=\s*"""\n(.*?)"""} "\n$table" -> body]} {
         error "the \[library\] table of $config has no fixture in triple quotes"
     }
     set lines {}

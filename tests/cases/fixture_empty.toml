@@ -1,0 +1,6 @@
+# configuration case whose library fixture is empty
+name = "case"
+
+[library]
+fixture = """
+"""
