@@ -363,6 +363,73 @@ test slice-plan-9 {two-finger cell is narrower on the site grid} -body {
     list [expr {$narrow < $width}] [mcml::slice::on_step $narrow 0.48]
 } -result {1 1}
 
+# Plan the bias cell
+
+set bias [mcml::slice::read_source [file join $root cells mcml_bias_1 mcml_bias_1.tcl]]
+set bias_plan [mcml::slice::bias_plan $bias]
+set bias_width [dict get $bias_plan width]
+
+test slice-bias-1 {width is on the site grid} -body {
+    mcml::slice::check_width $bias_width
+    mcml::slice::on_step $bias_width 0.48
+} -result 1
+
+test slice-bias-2 {track pins pass the template checks} -body {
+    set wrong {}
+    set tracks [steps_like $bias_plan {pin * m3 *}]
+    foreach step $tracks {
+        lassign $step - net - x0 y0 x1 y1
+        if {[catch {mcml::slice::check_track $net $x0 $x1 [expr {($y0 + $y1) / 2.0}] $bias_width} message]} {
+            lappend wrong $message
+        }
+    }
+    list [lsort [lmap step $tracks {lindex $step 1}]] $wrong
+} -result {{SLEEPB VRFN VRFP} {}}
+
+test slice-bias-3 {IREF pin passes the template checks} -body {
+    set wrong {}
+    set pins [steps_like $bias_plan {pin * m2 *}]
+    foreach step $pins {
+        lassign $step - net - x0 - x1
+        if {[catch {mcml::slice::check_pin $net [expr {($x0 + $x1) / 2.0}] $bias_width} message]} {
+            lappend wrong $message
+        }
+    }
+    list [lmap step $pins {lindex $step 1}] $wrong
+} -result {IREF {}}
+
+test slice-bias-4 {every port has a pin} -body {
+    lsort [lmap step [steps_like $bias_plan {pin *}] {lindex $step 1}]
+} -result [lsort [mcml::slice::bias_ports]]
+
+test slice-bias-5 {every finger is drawn once, and the resistor in two parts} -body {
+    set fingers 0
+    foreach device [mcml::slice::bias_devices $bias] {
+        if {[dict get $device kind] ne "rppd"} {
+            incr fingers [dict get $device nf]
+        }
+    }
+    set parts [steps_like $bias_plan {resistor *}]
+    set length [tcl::mathop::+ {*}[lmap step $parts {lindex $step 3}]]
+    list [expr {[llength [steps_like $bias_plan {device *}]] == $fingers}] [llength $parts] [format %.2f $length]
+} -result {1 2 18.10}
+
+test slice-bias-6 {garbled resistor length is refused} -body {
+    mcml::slice::bias_plan [dict replace $bias resistor {w 0.5 l 18.1u}]
+} -returnCodes error -result {bias cell resistor l '18.1u' is not a number}
+
+test slice-bias-7 {unknown key is refused} -body {
+    mcml::slice::bias_plan [dict replace $bias drive 1]
+} -returnCodes error -result {bias cell parameters have an unknown key 'drive'}
+
+test slice-bias-8 {mirror finger count that is not drawn is refused} -body {
+    mcml::slice::bias_plan [dict replace $bias mirror {w 0.67 l 1.0 nf 4}]
+} -returnCodes error -result {bias layout draws 6 fingers of the amplifier mirror, not 4}
+
+test slice-bias-9 {resistor too wide for the NMOS band is refused} -body {
+    mcml::slice::bias_plan [dict replace $bias resistor {w 0.8 l 18.1}]
+} -returnCodes error -match glob -result {reference resistor width 0.8 um does not fit*}
+
 # Read layout sources
 
 test slice-source-1 {committed source declares its cell} -body {

@@ -11,7 +11,11 @@ proc build_cell {cell build} {
 
     # Plan and draw the slice
     set params [mcml::slice::read_source [file join cells $cell $cell.tcl]]
-    set plan [mcml::slice::gated_plan $params]
+    if {[dict exists $params function] && [dict get $params function] eq "bias"} {
+        set plan [mcml::slice::bias_plan $params]
+    } else {
+        set plan [mcml::slice::gated_plan $params]
+    }
     mcml::slice::draw $plan
 
     # Write the views

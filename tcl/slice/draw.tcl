@@ -57,11 +57,39 @@ proc mcml::slice::draw_device {parent name kind w l nf x bottom pad} {
     getcell $device child 0 0 parent ${origin_x}um ${origin_y}um
 }
 
+# Draw a poly resistor along x with the kit's generator
+#
+# The generator draws the body along y about the cell's origin, so the
+# cell is turned a quarter and placed by the body's centre at x, y. Bar
+# contacts fail CntB.h1, so square ones are drawn, and the cell's own
+# wiring stands in for the generator's guard ring and vias.
+proc mcml::slice::draw_resistor {parent name w l x y} {
+    set params [sg13g2::rppd_defaults]
+    foreach {key value} [list w $w l $l guard 0 bar 0 vias 0 doports 0] {
+        dict set params $key $value
+    }
+
+    # Draw the resistor alone
+    set device ${parent}_$name
+    load $device -silent
+    box values 0 0 0 0
+    sg13g2::rppd_draw $params
+
+    # Place it in the parent
+    load $parent -silent
+    set cx [snap $x]
+    set cy [snap $y]
+    box values ${cx}um ${cy}um ${cx}um ${cy}um
+    getcell $device 90 child 0 0 parent ${cx}um ${cy}um
+}
+
 # Draw a tie strip with one contact at each site centre
 #
 # Magic would place the cuts of a long contact on its own 0.34 um grid,
 # which mirrored neighbours and the kit's cells do not share. Each cut is
-# drawn alone and marked as a contact bar, so it is written as drawn.
+# drawn alone, and the strip is marked as holding contact bars, so they
+# are written as drawn. One mark covers the strip because Magic refuses
+# a command longer than 2048 characters.
 proc mcml::slice::draw_tap {type contact x0 y0 y1 x1} {
     variable hints
     paint_rect $type $x0 $y0 $x1 $y1
@@ -71,8 +99,11 @@ proc mcml::slice::draw_tap {type contact x0 y0 y1 x1} {
     for {set k 0} {$k < $count} {incr k} {
         set xc [expr {$x0 + ($k + 0.5) * $site}]
         paint_rect $contact [expr {$xc - 0.08}] [expr {$yc - 0.08}] [expr {$xc + 0.08}] [expr {$yc + 0.08}]
-        dict lappend hints CONTBAR {*}[box values]
     }
+    set first [expr {$x0 + 0.5 * $site - 0.08}]
+    set last [expr {$x0 + ($count - 0.5) * $site + 0.08}]
+    box_um $first [expr {$yc - 0.08}] $last [expr {$yc + 0.08}]
+    dict lappend hints CONTBAR {*}[box values]
 }
 
 # Mark an implant rectangle for the GDS writer
@@ -105,6 +136,7 @@ proc mcml::slice::draw_pin {net layer x0 y0 x1 y1 kind} {
         ground { port class inout; port use ground }
         output { port class output; port use signal }
         bias   { port class input; port use analog }
+        bias_output { port class output; port use analog }
         default { port class input; port use signal }
     }
 }
@@ -118,8 +150,9 @@ proc mcml::slice::draw {plan} {
     load $draft -silent
     foreach step [dict get $plan steps] {
         set args [lassign $step op]
-        if {$op eq "device"} {
-            draw_device $draft {*}$args
+        switch -- $op {
+            device   { draw_device $draft {*}$args }
+            resistor { draw_resistor $draft {*}$args }
         }
     }
     load $draft -silent
@@ -133,6 +166,7 @@ proc mcml::slice::draw {plan} {
         set args [lassign $step op]
         switch -- $op {
             device   {}
+            resistor {}
             paint    { paint_rect {*}$args }
             via      { paint_via {*}$args }
             tap      { draw_tap {*}$args }
