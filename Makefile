@@ -19,7 +19,7 @@ LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 CDL := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).cdl)
 SPICE := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBS := $(BUILD)/lib/mcml_tt.lib $(BUILD)/lib/mcml_ss.lib
-VERILOG := $(LOGIC:%=$(BUILD)/verilog/%.v)
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
 .PHONY: all layouts extracted liberty models views datasheets test clean
 .DELETE_ON_ERROR:
@@ -51,10 +51,10 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract signoff/mcml.toml $*
 	@test -s $@
 
-# Characterise every logic cell at every corner, on the bias cell's fixture
+# Characterise every cell at every corner, the logic cells on the bias cell's fixture
 $(LIBS) &: $(SPICE) $(LEF) $(CHAR) $(wildcard cells/*/*.tcl)
 	rm -rf $(BUILD)/char
-	MCML_WORKERS=$(WORKERS) tclsh tcl/char/characterise.tcl $(BUILD)/char $(BUILD)/lib $(LOGIC)
+	MCML_WORKERS=$(WORKERS) tclsh tcl/char/characterise.tcl $(BUILD)/char $(BUILD)/lib $(CELLS)
 
 # Write a cell's Verilog model from the typical Liberty file
 $(BUILD)/verilog/%.v: $(BUILD)/lib/mcml_tt.lib cells/$$*/$$*.cdl $(MODEL)
@@ -65,8 +65,6 @@ views: all
 	for c in $(CELLS); do \
 		cp $(BUILD)/lef/$$c.lef lef/$$c.lef; \
 		cp $(BUILD)/cells/$$c/$$c.cdl cells/$$c/$$c.cdl; \
-	done
-	for c in $(LOGIC); do \
 		cp $(BUILD)/verilog/$$c.v verilog/$$c.v; \
 	done
 	cp $(LIBS) lib/

@@ -703,4 +703,41 @@ foreach path $scratch_files {
     file delete -force $path
 }
 
+# Write and model the bias cell, which has no logic
+
+set bias_cell [dict create name mcml_bias_1 kind bias area 228.614 \
+    static [dict create power_0 1.0e-9 power_1 2.4e-4 cap_sleepb 3.0e-15 cap_iref 13.0e-15]]
+set bias_text "library (case) \{\n  time_unit : \"1ns\";\n  capacitive_load_unit (1,pf);\n[mcml::char::bias_group $bias_cell]\n\}\n"
+set bias_library [mcml::char::parse_liberty $bias_text bias]
+set bias_ports {IREF SLEEPB VRFP VRFN VDD VSS}
+
+test bias-liberty-1 {the bias cell is kept out of synthesis} -body {
+    set group [mcml::char::liberty_cell $bias_library mcml_bias_1]
+    list [mcml::char::attribute $group dont_use] [mcml::char::attribute $group dont_touch]
+} -result {true true}
+
+test bias-liberty-2 {leakage is given asleep and awake, in pW} -body {
+    lsearch -all -inline -regexp [split $bias_text \n] {when|value}
+} -result {{      when : "!SLEEPB";} {      value : 1000;} {      when : "SLEEPB";} {      value : 2.4e+08;}}
+
+test bias-liberty-3 {inputs have their capacitance in pF and outputs no function} -body {
+    set group [mcml::char::liberty_cell $bias_library mcml_bias_1]
+    list [mcml::char::attribute [mcml::char::liberty_group $group pin IREF] capacitance] \
+        [mcml::char::attribute [mcml::char::liberty_group $group pin SLEEPB] capacitance] \
+        [mcml::char::has_attribute [mcml::char::liberty_group $group pin VRFP] function]
+} -result {0.013 0.003 0}
+
+test bias-verilog-1 {analog outputs are declared and left undriven} -body {
+    lrange [split [mcml::char::verilog_model $bias_library mcml_bias_1 $bias_ports lib tcl] \n] 3 8
+} -result {{module mcml_bias_1 (IREF, SLEEPB, VRFP, VRFN);} {  input IREF, SLEEPB;} {  output VRFP, VRFN;} {} {  // VRFP and VRFN are analog outputs with no function in the Liberty file, so they are left undriven} endmodule}
+
+test bias-verilog-2 {outputs with and without a function fail} -body {
+    set text [string map {{direction : output;
+      related_power_pin : VDD;} {direction : output;
+      function : "SLEEPB";
+      related_power_pin : VDD;}} $bias_text]
+    set text [regsub {function : "SLEEPB";} $text {}]
+    mcml::char::verilog_model [mcml::char::parse_liberty $text bias] mcml_bias_1 $bias_ports lib tcl
+} -returnCodes error -result {mcml_bias_1 has outputs with and without a function, which this writer does not mix}
+
 cleanupTests

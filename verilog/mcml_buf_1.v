@@ -15,10 +15,10 @@ module mcml_buf_1 (A, A_N, Y, Y_N, SLEEPB, VRFP, VRFN);
 
   // Delays in ns are the middle entry of each cell_rise and cell_fall table, at an input slew of 0.080 ns and a load of 10 fF
   specify
-    (A => Y) = (0.065, 0.113);
-    (SLEEPB => Y) = (0.346, 0.570);
-    (A => Y_N) = (0.063, 0.109);
-    (SLEEPB => Y_N) = (0.342, 0.567);
+    (A => Y) = (0.067, 0.115);
+    (SLEEPB => Y) = (0.376, 0.523);
+    (A => Y_N) = (0.065, 0.110);
+    (SLEEPB => Y_N) = (0.372, 0.521);
   endspecify
 endmodule
 `endcelldefine

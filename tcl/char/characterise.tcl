@@ -39,9 +39,22 @@ set plan {}
 foreach cell $cells {
     set params [mcml::slice::read_source [file join cells $cell $cell.tcl]]
     set function [dict get $params function]
-    set spec [mcml::char::function $function]
     set netlist [file normalize [file join build extracted $cell.spice]]
     mcml::char::subckt_ports $netlist $cell
+
+    # Take only the static figures of the bias cell
+    if {$function eq "bias"} {
+        foreach corner [mcml::char::corner_names] {
+            set folder [file join $rundir $cell $corner bias]
+            mcml::char::write_job $folder [dict create cell $cell function $function corner $corner \
+                netlist $netlist kind bias]
+            lappend folders $folder
+            dict lappend plan [list $cell $corner] bias $folder
+        }
+        continue
+    }
+
+    set spec [mcml::char::function $function]
     foreach corner [mcml::char::corner_names] {
         set base [file join $rundir $cell $corner]
         set job [dict create cell $cell function $function corner $corner netlist $netlist]
@@ -74,6 +87,13 @@ foreach corner [mcml::char::corner_names] {
     set described {}
     foreach cell $cells {
         set params [mcml::slice::read_source [file join cells $cell $cell.tcl]]
+        set area [lef_area [file join build lef $cell.lef]]
+        if {[dict get $params function] eq "bias"} {
+            set folder [dict get $plan [list $cell $corner] bias]
+            lappend described [dict create name $cell kind bias area $area \
+                static [mcml::char::read_dict [file join $folder result.tcl]]]
+            continue
+        }
         set arcs {}
         foreach {kind folder} [dict get $plan [list $cell $corner]] {
             set result [mcml::char::read_dict [file join $folder result.tcl]]
@@ -83,8 +103,8 @@ foreach corner [mcml::char::corner_names] {
                 lappend arcs $result
             }
         }
-        lappend described [dict create name $cell spec [mcml::char::function [dict get $params function]] \
-            area [lef_area [file join build lef $cell.lef]] static $static arcs $arcs]
+        lappend described [dict create name $cell kind logic spec [mcml::char::function [dict get $params function]] \
+            area $area static $static arcs $arcs]
     }
     set path [file join $libdir mcml_$corner.lib]
     set channel [open $path w]

@@ -251,3 +251,40 @@ proc mcml::char::static_deck {corner netlist cell spec} {
     lappend lines "quit" ".endc" ".end"
     return [dict create text "[join $lines \n]\n" states [vectors $spec]]
 }
+
+# Write the deck of the static figures of the bias cell
+#
+# The bias cell is simulated alone with its reference, since it is the
+# fixture of every other cell. Operating points with SLEEPB high and low
+# give the power from VDD. A small AC current into IREF and an AC source
+# on SLEEPB give each input's admittance with the cell awake.
+proc mcml::char::bias_deck {corner netlist cell} {
+    variable probe_hz
+    variable root
+    set lines [list "* static figures of $cell" [header $corner]]
+    lappend lines ".include [file join $root benches bias_fixture.sp]"
+    lappend lines ".include [file normalize $netlist]"
+    lappend lines "vsupply VDD 0 {vdd}"
+    lappend lines "xref IREF rvdd 0 mcml_bias_reference vdd={vdd}"
+    lappend lines "iprobe_iref 0 IREF dc 0 ac 0"
+    lappend lines "vin_sleepb SLEEPB 0 dc 0 ac 0"
+    lappend lines [dut_line $netlist $cell]
+    lappend lines ".control" "option numdgt=9"
+
+    # Solve both sleep states
+    foreach {state volts} [list 0 0 1 [dict get [corner $corner] vdd]] {
+        lappend lines "alter vin_sleepb dc = $volts" "op"
+        lappend lines "let power = -v(VDD) * i(vsupply)"
+        lappend lines "echo \"power_$state = \$&power\""
+    }
+
+    # Probe both inputs awake
+    lappend lines "alter vin_sleepb ac = 1" "ac lin 1 $probe_hz $probe_hz"
+    lappend lines "let farads = imag(-i(vin_sleepb) / v(SLEEPB)) / (2 * pi * $probe_hz)"
+    lappend lines "echo \"cap_sleepb = \$&farads\""
+    lappend lines "alter vin_sleepb ac = 0" "alter iprobe_iref ac = 1" "ac lin 1 $probe_hz $probe_hz"
+    lappend lines "let farads = imag(1 / v(IREF)) / (2 * pi * $probe_hz)"
+    lappend lines "echo \"cap_iref = \$&farads\""
+    lappend lines "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}

@@ -24,13 +24,16 @@ proc mcml::char::read_dict {path} {
 # Carry out one job in its folder and write its result
 proc mcml::char::do_job {folder} {
     set job [read_dict [file join $folder job.tcl]]
-    set spec [function [dict get $job function]]
     set corner [dict get $job corner]
     set netlist [dict get $job netlist]
     set cell [dict get $job cell]
-    if {[dict get $job kind] eq "static"} {
+    if {[dict get $job kind] eq "bias"} {
+        set result [run_bias $folder $corner $netlist $cell]
+    } elseif {[dict get $job kind] eq "static"} {
+        set spec [function [dict get $job function]]
         set result [run_static $folder $corner $netlist $cell $spec]
     } else {
+        set spec [function [dict get $job function]]
         variable slews_ns
         variable loads_pf
         set slews [lmap x $slews_ns {expr {$x * 1e-9}}]

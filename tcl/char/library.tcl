@@ -190,7 +190,11 @@ proc mcml::char::liberty {corner cells generator} {
         lappend lines "    index_2 (\"[join [lmap x $loads_pf {num $x}] {, }]\");" "  \}"
     }
     foreach cell $cells {
-        lappend lines [cell_group $cell $vdd]
+        if {[dict get $cell kind] eq "bias"} {
+            lappend lines [bias_group $cell]
+        } else {
+            lappend lines [cell_group $cell $vdd]
+        }
     }
     lappend lines "\}"
     return "[join $lines \n]\n"
@@ -258,6 +262,37 @@ proc mcml::char::cell_group {cell vdd} {
             lappend lines "      \}"
         }
         lappend lines "    \}"
+    }
+    lappend lines "  \}"
+    return [join $lines \n]
+}
+
+# Return the cell group of the bias cell
+#
+# The bias cell has no logic. VRFP and VRFN are outputs with no function
+# and no arc, and the cell is marked so that synthesis never picks it.
+proc mcml::char::bias_group {cell} {
+    set static [dict get $cell static]
+    set lines [list "  cell ([dict get $cell name]) \{" "    area : [num [dict get $cell area]];"]
+    lappend lines "    dont_use : true;" "    dont_touch : true;"
+    lappend lines "    pg_pin (VDD) \{" "      pg_type : primary_power;" "      voltage_name : VDD;" "    \}"
+    lappend lines "    pg_pin (VSS) \{" "      pg_type : primary_ground;" "      voltage_name : VSS;" "    \}"
+
+    # Give the static power asleep and awake
+    set asleep [expr {[dict get $static power_0] * 1e12}]
+    set awake [expr {[dict get $static power_1] * 1e12}]
+    lappend lines "    cell_leakage_power : [num [expr {($asleep + $awake) / 2}]];"
+    foreach {when value} [list !SLEEPB $asleep SLEEPB $awake] {
+        lappend lines "    leakage_power () \{" "      when : \"$when\";" "      value : [num $value];" "    \}"
+    }
+
+    # Describe the inputs and the bias outputs
+    foreach {pin key} {IREF cap_iref SLEEPB cap_sleepb} {
+        lappend lines "    pin ($pin) \{" "      direction : input;" "      related_power_pin : VDD;" "      related_ground_pin : VSS;"
+        lappend lines "      capacitance : [num [expr {[dict get $static $key] * 1e12}]];" "    \}"
+    }
+    foreach pin {VRFP VRFN} {
+        lappend lines "    pin ($pin) \{" "      direction : output;" "      related_power_pin : VDD;" "      related_ground_pin : VSS;" "    \}"
     }
     lappend lines "  \}"
     return [join $lines \n]

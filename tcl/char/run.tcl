@@ -76,3 +76,16 @@ proc mcml::char::run_static {folder corner netlist cell spec} {
     }
     return [dict create states $states bias_caps $caps]
 }
+
+# Run the static figures of the bias cell
+proc mcml::char::run_bias {folder corner netlist cell} {
+    set printed [values [run $folder [bias_deck $corner $netlist $cell]]]
+    set result [dict create]
+    foreach key {power_0 power_1 cap_sleepb cap_iref} {
+        if {![dict exists $printed $key]} {
+            error "ngspice printed no $key in $folder"
+        }
+        dict set result $key [lindex [dict get $printed $key] end]
+    }
+    return $result
+}
