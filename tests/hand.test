@@ -781,6 +781,48 @@ proc run_step {corner} {
     return [mcml::char::read_wave [file join $folder step.txt]]
 }
 
+# Return the header of a condition outside the sign-off corners
+#
+# The typical corner's lines are taken and its models, resistor corner,
+# temperature and supply are swapped.
+proc condition_header {process res temp vdd} {
+    set text [mcml::char::header tt]
+    foreach {from to} [list " mos_tt" " mos_$process" " dio_tt" " dio_$process" " res_typ" " res_$res" \
+            "\n.temp 25\n" "\n.temp $temp\n"] {
+        if {[string first $from $text] < 0} {
+            error "the typical header has no '[string trim $from]' to swap"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    if {![regsub {\n\.param vdd=1\.2$} $text "\n.param vdd=$vdd" text]} {
+        error "the typical header does not end with its supply"
+    }
+    return $text
+}
+
+# Return the replica's swing error in % at one condition
+proc bias_swing_error {name process res temp vdd} {
+    return [cached swing.$name [list run_bias_swing $name $process $res $temp $vdd]]
+}
+
+# Solve the bias cell awake and print its replica's drop
+proc run_bias_swing {name process res temp vdd} {
+    global fixture bias_netlist work
+    need_file $bias_netlist
+    set lines [list "Bias replica swing at $name" [condition_header $process $res $temp $vdd] \
+        ".include \"$fixture\"" ".include \"$bias_netlist\"" \
+        "vbias bvdd 0 {vdd}" \
+        "xref iref rvdd 0 mcml_bias_reference vdd={vdd}" \
+        "xbias iref bvdd VRFP VRFN bvdd 0 mcml_bias_1" \
+        ".control" "set num_threads=1" "op" \
+        "let swing = v(bvdd) - v(xbias.rep)" "echo \"swing = \$&swing\"" \
+        ".endc" ".end" ""]
+    say "solving the bias cell at $name"
+    set log [mcml::char::run [file join $work swing_$name] [join $lines \n]]
+    set swing [figure [mcml::char::values $log] swing]
+    return [expr {($swing - 0.4) / 0.4 * 100}]
+}
+
 # Check the margin formula and the overshoot reader
 
 test hand-margin-1 {an overshoot of 16.3 % implies 51.8 degrees} -body {
@@ -913,5 +955,19 @@ test hand-pm-tt {the bench's margin with one buffer agrees with its step oversho
     say "tt loop margin [format %.1f $margin] degrees, step overshoot [format %.1f [expr {$overshoot * 100}]] % implies [format %.1f $implied] degrees"
     expr {abs($margin - $implied) <= 8}
 } -result 1
+
+# Probe the replica's swing off the sign-off corners
+#
+# The swing target mixes a resistor drop with the amplifier's offset, so
+# it moves with the supply alone. These conditions are not sign-off
+# corners, and the bench's limit of 5 % is applied to them as a probe.
+
+foreach {name process res temp vdd} {low_supply tt typ 25 1.08 ff_hot ff bcs 125 1.32} {
+    test hand-bias-swing-$name "the replica's swing is within 5 % of 0.40 V at $name" -body {
+        set error [bias_swing_error $name $process $res $temp $vdd]
+        say "$name ($process, $vdd V, $temp C, resistors $res) replica swing error [format %+.2f $error] %"
+        expr {abs($error) <= 5}
+    } -result 1
+}
 
 cleanupTests

@@ -37,8 +37,9 @@ The project needs the command `signoff`, which judges the built library against 
 | cell | function | size | area | status |
 |---|---|---|---|---|
 | `mcml_buf_1` | `Y = A & SLEEPB`, `Y_N = !A & SLEEPB` | 12.00 × 3.78 µm | 45.36 µm² | drawn, model, swing and sleep checks pass |
+| `mcml_bias_1` | replica bias of one sleep group, no logic | 60.48 × 3.78 µm | 228.61 µm² | drawn checks and every bias row pass |
 
-The area is the figure `mcml_buf_1.area_um2` of `signoff run signoff/mcml.toml` in the CI run named in `doc/ci.rst`. The kit's `sg13g2_buf_1` covers 7.26 µm², because it has no tail source, no load pair and no sleep control. The other cells of the library are listed in `signoff/pending` until they are built. The measured figures of the buffer and the kit's `sg13g2_buf_1` beside them are in its datasheet, `doc/datasheets/mcml_buf_1.rst`.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/mcml.toml` in the CI run named in `doc/ci.rst`. The kit's `sg13g2_buf_1` covers 7.26 µm², because it has no tail source, no load pair and no sleep control. The other cells of the library are listed in `signoff/pending` until they are built. The measured figures of the buffer and the kit's `sg13g2_buf_1` beside them are in its datasheet, `doc/datasheets/mcml_buf_1.rst`.
 
 ### Pins of a single-level slice
 
@@ -70,9 +71,48 @@ The outputs of a sleeping cell both fall towards VSS and carry no valid level. A
 
 `make` writes the views into `build/`, and sign-off compares them with the committed copies. After you change a layout source, a generator or the characteriser, run `make views` to copy the new LEF, CDL, Liberty and Verilog over the committed ones, and commit them with the change.
 
-## Bias fixture
+## Bias cell
 
-Until the bias cell `mcml_bias_1` exists, VRFP and VRFN come from `benches/bias_fixture.sp`, an ideal replica of the bias cell. An ideal 10 µA IREF flows into a mirror device of one fifth of the unit tail, which gives VRFN. An ideal amplifier drives VRFP so that a replica unit with a two-level stack of fully switched devices sits exactly 0.40 V below the supply. The fixture has a supply of its own, so its current is never counted as the cell's. The same fixture line is used by `signoff/mcml.toml`, by the characteriser and by the benches.
+`mcml_bias_1` sets VRFP and VRFN for one sleep group. It sinks 10 µA at IREF into a reference diode, mirrors it up five times into a diode of one unit tail, and that diode's gate is VRFN. A replica of one unit (a unit load with its gate on VRFP over a two-level stack of fully switched devices and a unit tail on VRFN) is held one swing below VDD by an amplifier that drives VRFP. The target is VDD less the drop of a 40 µA copy of the unit current across an `rppd` resistor. Both the replica output and the target are shifted down by NMOS source followers into a PMOS pair with an NMOS mirror load, whose output is VRFP, and a 20 µm² PMOS gate capacitor to VDD sets the loop's dominant pole. The device list is kept in `tcl/slice/bias.tcl`, the layout in `tcl/slice/bias_layout.tcl`, and the resistor and the amplifier's sizes in the layout source `cells/mcml_bias_1/mcml_bias_1.tcl`.
+
+| pin | direction | layer | level |
+|---|---|---|---|
+| IREF | input | Metal2 | analog, 10 µA flows into the pin |
+| SLEEPB | input | Metal3 track at y = 2.10 µm | CMOS, low for deep sleep |
+| VRFP | output | Metal3 track at y = 2.94 µm | analog, about 0.34 V at tt and 0.21 V at ss |
+| VRFN | output | Metal3 track at y = 1.26 µm | analog, about 0.57 V at tt and 0.62 V at ss |
+| VDD, VSS | supply | Metal1 rails as the kit's cells | 1.20 V, 0 V |
+
+While SLEEPB is low the cell blocks IREF, pulls VRFN to VSS and VRFP to VDD, and draws only leakage. When SLEEPB rises it starts from that state with no current flowing, because the replica output then sits low and the amplifier can only pull VRFP down.
+
+| mode | cells' SLEEPB | bias cell's SLEEPB | current |
+|---|---|---|---|
+| active | high | high | the cells' tails plus about 210 µA in the bias cell |
+| light sleep | low | high | the bias cell only |
+| deep sleep | low | low | leakage only, IREF blocked |
+
+The bias cell's SLEEPB is a net of its own and is never joined to the SLEEPB of its group. Its SLEEPB track lies at the height of the slices' SLEEPB track, so a block must not bridge the bias cell's track piece to a neighbouring slice's. The cell is 60.48 µm wide, and its Liberty cell is marked `dont_use`, because it has no logic.
+
+The swing target is the sum of a resistor drop, which grows by about 12 % from tt to ss with the resistor corner and the temperature, and the amplifier's offset, which differs between the corners. The resistor length was chosen in schematic simulations to centre the replica swing between tt and ss, so the swing also moves with the supply alone. `tests/hand.test` probes the extracted cell off the sign-off corners. In the CI run named in `doc/ci.rst` it found the replica swing 3.73 % low at 1.08 V with typical devices at 25 °C, and 1.17 % low at ff_hot.
+
+### Bias fixture
+
+Every logic cell is characterised and simulated with VRFP and VRFN from `mcml_bias_1` on a supply of its own, so that the bias cell's current is never counted as the cell's. IREF comes from `mcml_bias_reference` in `benches/bias_fixture.sp`, a PMOS mirror of an ideal 10 µA on the reference's own supply, so that IREF stops when the bias cell blocks it. The fixture lines are kept once, in the `[library]` table of `signoff/mcml.toml`, and the characteriser reads them from there.
+
+### Bias bench
+
+`benches/bias.sp` runs the bias cell with a group of 64 buffers in eight rows of 49 Ω of Metal3 each. After the deck, `benches/bias_loop.tcl` copies the extracted bias cell with the replica load's gate cut from VRFP, breaks the loop there with a test source, and reads the phase margin with one buffer and with the full group.
+
+| figure | what is measured |
+|---|---|
+| `swing_error_pct` | the replica's drop below VDD against 0.40 V, awake |
+| `sleep_ratio` | VDD and IREF current of the bias cell in deep sleep over both awake |
+| `wake_ns` | SLEEPB high until VRFP and VRFN stay within 5 mV of their final values, with the group asleep on the bias nets |
+| `group_wake_ns` | the group's SLEEPB high until VRFP stays within 5 mV of its final value |
+| `pm_small_deg` | phase margin of the VRFP loop with one buffer |
+| `pm_large_deg` | phase margin of the VRFP loop with the group of 64 buffers awake |
+
+`tests/hand.test` checks the margin with one buffer against the overshoot of a 0.5 µA step drawn from VRFP, and the buffer's tail current against IREF times the mirror ratios of the extracted bias cell.
 
 ## Characterisation
 
