@@ -744,20 +744,15 @@ proc mcml::slice::bias_frame {width x0 x1} {
     bias_emit paint nwell $x0 $tie $x1 $top
 
     # Run the tracks from inset to inset
-    set inset [const track_inset]
-    set half [expr {[const track_w] / 2.0}]
-    set end [snap [expr {$width - $inset}]]
-    foreach net [track_nets] {
-        set y [track_y $net]
-        check_track $net $inset $end $y $width
-        bias_emit paint m3 $inset [expr {$y - $half}] $end [expr {$y + $half}]
+    set tracks [track_rects $width]
+    dict for {net rect} $tracks {
+        bias_emit paint m3 {*}$rect
     }
 
     # Label the rails and tracks
     bias_emit pin VSS m1 0 $vss0 $width $vss1 ground
     bias_emit pin VDD m1 0 $vdd0 $width $vdd1 power
     foreach {net kind} {SLEEPB input VRFP bias_output VRFN bias_output} {
-        set y [track_y $net]
-        bias_emit pin $net m3 $inset [expr {$y - $half}] $end [expr {$y + $half}] $kind
+        bias_emit pin $net m3 {*}[dict get $tracks $net] $kind
     }
 }

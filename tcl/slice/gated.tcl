@@ -130,13 +130,9 @@ proc mcml::slice::gated_plan {params} {
     lappend steps [list hint PSD -$edge $y0 [expr {$width + $edge}] $y1]
     set over [const nwell_overhang]
     lappend steps [list paint nwell -$over [const nwell_bottom] [expr {$width + $over}] [const nwell_top]]
-    set inset [const track_inset]
-    set half [expr {[const track_w] / 2.0}]
-    set xEnd [snap [expr {$width - $inset}]]
-    foreach net [track_nets] {
-        set y [track_y $net]
-        check_track $net $inset $xEnd $y $width
-        lappend steps [list paint m3 $inset [expr {$y - $half}] $xEnd [expr {$y + $half}]]
+    set tracks [track_rects $width]
+    dict for {net rect} $tracks {
+        lappend steps [list paint m3 {*}$rect]
     }
 
     # Place the devices
@@ -243,8 +239,7 @@ proc mcml::slice::gated_plan {params} {
     lappend steps [list pin VSS m1 0 $vss0 $width $vss1 ground]
     lappend steps [list pin VDD m1 0 $vdd0 $width $vdd1 power]
     foreach {net kind} {SLEEPB input VRFP bias VRFN bias} {
-        set y [track_y $net]
-        lappend steps [list pin $net m3 $inset [expr {$y - $half}] $xEnd [expr {$y + $half}] $kind]
+        lappend steps [list pin $net m3 {*}[dict get $tracks $net] $kind]
     }
 
     return [dict create cell [dict get $params cell] width $width steps $steps]

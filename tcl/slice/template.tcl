@@ -89,6 +89,23 @@ proc mcml::slice::check_track {net x0 x1 y width} {
     return 1
 }
 
+# Return each track's rectangle in a cell of a given width
+#
+# Each track runs from one inset to the other, so that abutted pieces of
+# two sleep groups stay apart. The result maps each net to x0 y0 x1 y1.
+proc mcml::slice::track_rects {width} {
+    set inset [const track_inset]
+    set half [expr {[const track_w] / 2.0}]
+    set end [snap [expr {$width - $inset}]]
+    set rects [dict create]
+    foreach net [track_nets] {
+        set y [track_y $net]
+        check_track $net $inset $end $y $width
+        dict set rects $net [list $inset [expr {$y - $half}] $end [expr {$y + $half}]]
+    }
+    return $rects
+}
+
 # Refuse a signal pin off the site grid or near an edge
 proc mcml::slice::check_pin {name x width} {
     number "pin $name position" $x
