@@ -79,15 +79,15 @@ The outputs of a sleeping cell both fall towards VSS and carry no valid level. A
 |---|---|---|---|
 | IREF | input | Metal2 | analog, 10 µA flows into the pin |
 | SLEEPB | input | Metal3 track at y = 2.10 µm | CMOS, low for deep sleep |
-| VRFP | output | Metal3 track at y = 2.94 µm | analog, about 0.34 V at tt and 0.21 V at ss |
-| VRFN | output | Metal3 track at y = 1.26 µm | analog, about 0.57 V at tt and 0.62 V at ss |
+| VRFP | output | Metal3 track at y = 2.94 µm | analog |
+| VRFN | output | Metal3 track at y = 1.26 µm | analog |
 | VDD, VSS | supply | Metal1 rails as the kit's cells | 1.20 V, 0 V |
 
 While SLEEPB is low the cell blocks IREF, pulls VRFN to VSS and VRFP to VDD, and draws only leakage. When SLEEPB rises it starts from that state with no current flowing, because the replica output then sits low and the amplifier can only pull VRFP down.
 
 | mode | cells' SLEEPB | bias cell's SLEEPB | current |
 |---|---|---|---|
-| active | high | high | the cells' tails plus about 210 µA in the bias cell |
+| active | high | high | the cells' tails plus the bias cell's own |
 | light sleep | low | high | the bias cell only |
 | deep sleep | low | low | leakage only, IREF blocked |
 
@@ -113,6 +113,19 @@ Every logic cell is characterised and simulated with VRFP and VRFN from `mcml_bi
 | `pm_large_deg` | phase margin of the VRFP loop with the group of 64 buffers awake |
 
 `tests/hand.test` checks the margin with one buffer against the overshoot of a 0.5 µA step drawn from VRFP, and the buffer's tail current against IREF times the mirror ratios of the extracted bias cell.
+
+The rows of the bias cell, from the bias bench in the sign-off run named in `doc/ci.rst`:
+
+| row | limit | tt | ss |
+|---|---|---|---|
+| `bias_swing` (`swing_error_pct`) | at most 5 % | 0.09 % | 2.52 % |
+| `bias_stability_small` (`pm_small_deg`) | at least 45° | 54.6° | 65.1° |
+| `bias_stability_large` (`pm_large_deg`) | at least 45° | 78.1° | 83.2° |
+| `bias_wake` (`wake_ns`) | at most 100 ns | 18.1 ns | 27.3 ns |
+| `bias_group_wake` (`group_wake_ns`) | at most 50 ns | 24.7 ns | 36.4 ns |
+| `bias_sleep` (`sleep_ratio`) | at most 1e-4 | 4.7e-6 | 5.8e-5 |
+
+In the same run VRFP settles at 0.339 V at tt and 0.206 V at ss, and VRFN at 0.570 V and 0.615 V. The bias cell draws 207 µA from VDD awake at tt, the `SLEEPB` leakage state of its Liberty cell divided by VDD.
 
 ## Characterisation
 
