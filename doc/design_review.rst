@@ -110,3 +110,53 @@ These cases were found by reading the plan and the specification. Each concerns 
      - medium
      - ``demo.errors`` runs on the netlist extracted from the routed block, with wire resistance and coupling, at a clock no slower than the block's Liberty timing allows, and CI budgets that extraction.
      - ``review:2.5``
+
+Review of the bias cell
+-----------------------
+
+The schematic of ``mcml_bias_1``, its benches and the way it sits in a row of its group were reviewed against the plan's requirements before the cell was signed off. The failing cases below come from schematic-level ngspice runs of that review, except cases 3.2 and 3.7, which were found by reading the LEF. Each case names the test of ``tests/hand.test`` that now probes it on the extracted cell, or the pending key that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, or pending key
+   * - 3.1
+     - Device mismatch alone moves the replica swing by 8.7 % (one sigma) at tt, and 22 of 40 mismatch samples fall outside 5 %. The single 0.4/0.5 µm reference diode and its mirror give most of it.
+     - high
+     - Larger matched devices in the IREF mirror chain and the followers, and a mismatch row for the bias swing. Not made yet.
+     - ``hand-bias-mismatch-tt``, listed as ``test:hand.test:hand-bias-mismatch-tt``
+   * - 3.2
+     - The bias cell's SLEEPB lies on the slices' SLEEPB track under the same name. A block that bridges every gap of a group's row shorts it to the group's SLEEPB, and light sleep becomes deep sleep, which no bench row notices.
+     - high
+     - The block's script must treat the bias cell's track piece as a net of its own and bridge by net name. The README states the rule.
+     - ``review:3.2``
+   * - 3.3
+     - With the reference on a supply 10 % above VDD at ss, the PMOS of the IREF pass gate conducts in deep sleep, and the sleep ratio is 1.24e-4.
+     - medium
+     - The pass gate is replaced by a SLEEPB-gated footer under the reference diode and its mirror, so IREF has no path in deep sleep.
+     - ``hand-bias-sleep-high-reference``
+   * - 3.4
+     - The swing target follows the resistor corner and the supply apart from the process corner: +7.4 % with tt devices and worst resistors, −10.1 % with best resistors, −6.6 % with ss devices and typical resistors.
+     - medium
+     - A target that is a ratio of like resistors, or a loop gain high enough that no offset is needed. Not made yet.
+     - ``hand-bias-swing-*``, listed as ``test:hand.test:hand-bias-swing-*`` where they fail
+   * - 3.5
+     - At ff_hot the deep-sleep ratio is 1.06e-3, mostly from eight VRFN-gated sinks whose drains are held at VDD.
+     - medium
+     - Footers under those sinks and a header on the reference resistor. Not made yet.
+     - ``hand-bias-sleep-ff_hot``, listed as ``test:hand.test:hand-bias-sleep-ff_hot``
+   * - 3.6
+     - A bias cell put to sleep while its group is awake leaves both outputs of every cell near VDD, which the models do not show.
+     - medium
+     - The bias cell sleeps only after its group and wakes no later. The README states the order, and the sleep driver must build it in.
+     - ``review:3.6``
+   * - 3.7
+     - The LEFs of both cells carry ``NOWIREEXTENSIONATPIN``, a poly obstruction and no ``SHAPE ABUTMENT`` on the rails, against the slice template.
+     - low
+     - The LEF is to be rewritten after Magic writes it. Not made yet.
+     - ``review:3.7``

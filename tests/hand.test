@@ -800,27 +800,50 @@ proc condition_header {process res temp vdd} {
     return $text
 }
 
-# Return the replica's swing error in % at one condition
-proc bias_swing_error {name process res temp vdd} {
-    return [cached swing.$name [list run_bias_swing $name $process $res $temp $vdd]]
+# Return the replica's swing error in % and the sleep ratio at one condition
+#
+# The reference sits on a supply of its own, which can be set apart
+# from the bias cell's VDD.
+proc bias_condition {name header reference_vdd} {
+    return [cached condition.$name [list run_bias_condition $name $header $reference_vdd]]
 }
 
-# Solve the bias cell awake and print its replica's drop
-proc run_bias_swing {name process res temp vdd} {
+# Solve the bias cell awake and in deep sleep
+proc run_bias_condition {name header reference_vdd} {
     global fixture bias_netlist work
     need_file $bias_netlist
-    set lines [list "Bias replica swing at $name" [condition_header $process $res $temp $vdd] \
+    set lines [list "Bias replica swing and sleep current at $name" $header \
         ".include \"$fixture\"" ".include \"$bias_netlist\"" \
         "vbias bvdd 0 {vdd}" \
-        "xref iref rvdd 0 mcml_bias_reference vdd={vdd}" \
-        "xbias iref bvdd VRFP VRFN bvdd 0 mcml_bias_1" \
+        "vsleep bsleepb 0 {vdd}" \
+        "xref ref_out rvdd 0 mcml_bias_reference vdd=$reference_vdd" \
+        "viref ref_out iref 0" \
+        "xbias iref bsleepb VRFP VRFN bvdd 0 mcml_bias_1" \
         ".control" "set num_threads=1" "op" \
         "let swing = v(bvdd) - v(xbias.rep)" "echo \"swing = \$&swing\"" \
+        "let awake = -i(vbias) + i(viref)" "echo \"awake = \$&awake\"" \
+        "alter vsleep dc 0" "op" \
+        "let asleep = -i(vbias) + i(viref)" "echo \"asleep = \$&asleep\"" \
         ".endc" ".end" ""]
     say "solving the bias cell at $name"
-    set log [mcml::char::run [file join $work swing_$name] [join $lines \n]]
-    set swing [figure [mcml::char::values $log] swing]
-    return [expr {($swing - 0.4) / 0.4 * 100}]
+    set values [mcml::char::values [mcml::char::run [file join $work condition_$name] [join $lines \n]]]
+    set swing [figure $values swing]
+    set awake [figure $values awake]
+    if {$awake <= 0} {
+        error "the bias cell draws [format %.3g $awake] A awake at $name"
+    }
+    return [dict create swing_error [expr {($swing - 0.4) / 0.4 * 100}] \
+        sleep_ratio [expr {[figure $values asleep] / $awake}]]
+}
+
+# Return the replica's swing error in % at one mismatch sample
+proc mismatch_error {seed} {
+    set header [string map [list " mos_tt" " mos_tt_mismatch" " res_typ" " res_typ_mismatch" \
+        ".option seed=1" ".option seed=$seed"] [mcml::char::header tt]]
+    if {[string first " mos_tt_mismatch" $header] < 0 || [string first ".option seed=$seed" $header] < 0} {
+        error "the typical header has no models or seed to swap for mismatch"
+    }
+    return [dict get [bias_condition mismatch_$seed $header 1.2] swing_error]
 }
 
 # Check the margin formula and the overshoot reader
@@ -956,18 +979,53 @@ test hand-pm-tt {the bench's margin with one buffer agrees with its step oversho
     expr {abs($margin - $implied) <= 8}
 } -result 1
 
-# Probe the replica's swing off the sign-off corners
+# Probe the bias cell off the sign-off corners
 #
 # The swing target mixes a resistor drop with the amplifier's offset, so
-# it moves with the supply alone. These conditions are not sign-off
-# corners, and the bench's limit of 5 % is applied to them as a probe.
+# it moves with the supply and the resistor corner alone. These
+# conditions are not sign-off corners, and the bench's limits are applied
+# to them as probes.
 
-foreach {name process res temp vdd} {low_supply tt typ 25 1.08 ff_hot ff bcs 125 1.32} {
+foreach {name process res temp vdd} {
+    low_supply tt typ 25 1.08
+    ff_hot ff bcs 125 1.32
+    tt_res_wcs tt wcs 25 1.2
+    tt_res_bcs tt bcs 25 1.2
+    ss_res_typ ss typ 125 1.08
+} {
     test hand-bias-swing-$name "the replica's swing is within 5 % of 0.40 V at $name" -body {
-        set error [bias_swing_error $name $process $res $temp $vdd]
+        set error [dict get [bias_condition $name [condition_header $process $res $temp $vdd] $vdd] swing_error]
         say "$name ($process, $vdd V, $temp C, resistors $res) replica swing error [format %+.2f $error] %"
         expr {abs($error) <= 5}
     } -result 1
 }
+
+test hand-bias-sleep-ff_hot {the bias cell's sleep ratio is at most 5e-4 at ff_hot} -body {
+    set ratio [dict get [bias_condition ff_hot [condition_header ff bcs 125 1.32] 1.32] sleep_ratio]
+    say "ff_hot bias sleep ratio [format %.3g $ratio]"
+    expr {$ratio <= 5e-4}
+} -result 1
+
+test hand-bias-sleep-high-reference {IREF stays blocked with the reference 10 % above VDD at ss} -body {
+    set header [condition_header ss wcs 125 1.08]
+    set header [string map [list " cap_typ" " cap_wcs"] $header]
+    set ratio [dict get [bias_condition ss_high_reference $header 1.188] sleep_ratio]
+    say "ss bias sleep ratio [format %.3g $ratio] with the reference on 1.188 V"
+    expr {$ratio <= 1e-4}
+} -result 1
+
+test hand-bias-mismatch-tt {at most one of 20 mismatch samples puts the replica's swing past 5 % at tt} -body {
+    set outside 0
+    set errors {}
+    for {set seed 1} {$seed <= 20} {incr seed} {
+        set error [mismatch_error $seed]
+        lappend errors [format %+.1f $error]
+        if {abs($error) > 5} {
+            incr outside
+        }
+    }
+    say "tt mismatch swing errors in %: [join $errors {, }]"
+    expr {$outside <= 1}
+} -result 1
 
 cleanupTests
