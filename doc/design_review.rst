@@ -158,5 +158,5 @@ The schematic of ``mcml_bias_1``, its benches and the way it sits in a row of it
    * - 3.7
      - The LEFs of both cells carry ``NOWIREEXTENSIONATPIN``, a poly obstruction and no ``SHAPE ABUTMENT`` on the rails, against the slice template.
      - low
-     - The LEF is to be rewritten after Magic writes it. Not made yet.
-     - ``review:3.7``
+     - The LEF is rewritten after Magic writes it (``tcl/slice/lef.tcl``), with the rails' shape added and the statement and the poly obstruction dropped. The output straps are still obstructions that touch their pins.
+     - ``tests/slice.test`` (``lef-*``), and ``review:3.7`` for the straps

@@ -458,4 +458,63 @@ test slice-source-6 {a failed read leaves no earlier cell behind} -body {
     mcml::slice::read_source [file join $cases no_cell.tcl]
 } -returnCodes error -match glob -result {layout source *no_cell.tcl declares no cell}
 
+# Bring a LEF from Magic to the kit's form
+
+set magic_lef [join {
+    {VERSION 5.7 ;}
+    {  NOWIREEXTENSIONATPIN ON ;}
+    {MACRO case}
+    {  PIN VSS}
+    {    DIRECTION INOUT ;}
+    {    USE GROUND ;}
+    {  END VSS}
+    {  PIN A}
+    {    USE SIGNAL ;}
+    {  END A}
+    {  OBS}
+    {      LAYER GatPoly ;}
+    {        RECT 0 0 1 1 ;}
+    {      LAYER Metal1 ;}
+    {        RECT 0 0 2 2 ;}
+    {      LAYER GatPoly ;}
+    {        RECT 3 3 4 4 ;}
+    {  END}
+    {END case}
+} \n]
+
+test lef-1 {the old statement and the poly obstructions go, and the rail gains its shape} -body {
+    mcml::slice::kit_lef $magic_lef
+} -result [join {
+    {VERSION 5.7 ;}
+    {MACRO case}
+    {  PIN VSS}
+    {    DIRECTION INOUT ;}
+    {    USE GROUND ;}
+    {    SHAPE ABUTMENT ;}
+    {  END VSS}
+    {  PIN A}
+    {    USE SIGNAL ;}
+    {  END A}
+    {  OBS}
+    {      LAYER Metal1 ;}
+    {        RECT 0 0 2 2 ;}
+    {  END}
+    {END case}
+} \n]
+
+test lef-2 {an obstruction of poly alone goes whole} -body {
+    mcml::slice::kit_lef [join {{MACRO case} {  OBS} {      LAYER GatPoly ;} {        RECT 0 0 1 1 ;} {  END} {END case}} \n]
+} -result [join {{MACRO case} {END case}} \n]
+
+test lef-3 {the committed LEFs are in the kit's form} -body {
+    set found {}
+    foreach cell {mcml_buf_1 mcml_bias_1} {
+        set channel [open [file join $root lef $cell.lef] r]
+        set text [read $channel]
+        close $channel
+        lappend found [regexp {NOWIREEXTENSIONATPIN|GatPoly} $text] [regexp -all {SHAPE ABUTMENT} $text]
+    }
+    set found
+} -result {0 2 0 2}
+
 cleanupTests

@@ -20,7 +20,16 @@ proc build_cell {cell build} {
 
     # Write the views
     gds write [file join $build gds $cell.gds]
-    lef write [file join $build lef $cell.lef] -pinonly
+    set lef [file join $build lef $cell.lef]
+    lef write $lef -pinonly
+
+    # Bring the LEF to the kit's form
+    set channel [open $lef r]
+    set text [read $channel]
+    close $channel
+    set channel [open $lef w]
+    puts -nonewline $channel [mcml::slice::kit_lef $text]
+    close $channel
     puts "built $cell, [dict get $plan width] um wide"
 }
 
