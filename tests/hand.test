@@ -398,18 +398,19 @@ proc gate_drain {found model gate drain} {
 
 # Predict a unit tail's current from IREF and the mirror ratios
 #
-# IREF flows into the reference diode NR, which the NMOS UPN mirrors
+# IREF flows into the reference diode REFD, which the NMOS UPN mirrors
 # into the PMOS diode PG, which the PMOS sources mirror into the VRFN
-# diode. Each ratio is the summed W/L of the extracted devices, all of
-# one length, and the buffer's tails mirror the VRFN diode.
+# diode. REFD and UPN share one footer, so its drop cancels. Each ratio
+# is the summed W/L of the extracted devices, all of one length, and the
+# buffer's tails mirror the VRFN diode.
 proc hand_tail_ua {} {
     global fixture bias_netlist
     if {![regexp -line {^iset\s+\S+\s+\S+\s+([0-9.]+)u\s*$} [slurp $fixture] -> iref]} {
         error "the fixture's IREF line is not found in $fixture"
     }
     set bias [devices [slurp [need_file $bias_netlist]]]
-    set reference [gate_drain $bias sg13_lv_nmos nr nr]
-    set up [gate_drain $bias sg13_lv_nmos nr pg]
+    set reference [gate_drain $bias sg13_lv_nmos IREF IREF]
+    set up [gate_drain $bias sg13_lv_nmos IREF pg]
     set diode [gate_drain $bias sg13_lv_pmos pg pg]
     set sources [gate_drain $bias sg13_lv_pmos pg VRFN]
     set vrfn [gate_drain $bias sg13_lv_nmos VRFN VRFN]

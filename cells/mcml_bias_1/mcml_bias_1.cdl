@@ -3,13 +3,11 @@
 *.PININFO IREF:I SLEEPB:I VRFP:O VRFN:O VDD:B VSS:B
 MINVP_1 SLEEP SLEEPB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 MINVN_1 SLEEP SLEEPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-MPASSN_1 NR SLEEPB IREF VSS sg13_lv_nmos w=0.5u l=0.13u
-MPASSN_2 NR SLEEPB IREF VSS sg13_lv_nmos w=0.5u l=0.13u
-MPASSP_1 NR SLEEP IREF VDD sg13_lv_pmos w=1u l=0.13u
-MPASSP_2 NR SLEEP IREF VDD sg13_lv_pmos w=1u l=0.13u
-MREFD_1 NR NR VSS VSS sg13_lv_nmos w=0.4u l=0.5u
-MNROFF_1 NR SLEEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-MUPN_1 PG NR VSS VSS sg13_lv_nmos w=0.4u l=0.5u
+MREFD_1 IREF IREF NS VSS sg13_lv_nmos w=0.4u l=0.5u
+MFOOT_1 NS SLEEPB VSS VSS sg13_lv_nmos w=0.67u l=0.13u
+MFOOT_2 NS SLEEPB VSS VSS sg13_lv_nmos w=0.67u l=0.13u
+MFOOT_3 NS SLEEPB VSS VSS sg13_lv_nmos w=0.67u l=0.13u
+MUPN_1 PG IREF NS VSS sg13_lv_nmos w=0.4u l=0.5u
 MUPD_1 PG PG VDD VDD sg13_lv_pmos w=1u l=0.5u
 MUPS_1 VRFN PG VDD VDD sg13_lv_pmos w=1u l=0.5u
 MUPS_2 VRFN PG VDD VDD sg13_lv_pmos w=1u l=0.5u

@@ -86,18 +86,20 @@ proc mcml::slice::bias_devices {params} {
     set ratio [dict get $unit current_ratio]
     set devices {}
 
-    # Invert SLEEPB for the switches that conduct in sleep
+    # Invert SLEEPB for the VRFN switch
     lappend devices [list INVP pmos SLEEP SLEEPB VDD VDD 0.5 0.13 1]
     lappend devices [list INVN nmos SLEEP SLEEPB VSS VSS 0.5 0.13 1]
 
-    # Pass IREF into its diode only while awake
-    lappend devices [list PASSN nmos NR SLEEPB IREF VSS 0.5 0.13 2]
-    lappend devices [list PASSP pmos NR SLEEP IREF VDD 1.0 0.13 2]
-    lappend devices [list REFD nmos NR NR VSS VSS 0.4 $lt 1]
-    lappend devices [list NROFF nmos NR SLEEP VSS VSS 0.5 0.13 1]
+    # Sink IREF in its diode over a footer that opens in sleep
+    #
+    # Only NMOS devices touch IREF, so none conducts in deep sleep when
+    # the IREF source's supply is above VDD. The mirror shares the
+    # footer, so both sources see the same drop across it.
+    lappend devices [list REFD nmos IREF IREF NS VSS 0.4 $lt 1]
+    lappend devices [list FOOT nmos NS SLEEPB VSS VSS 0.67 0.13 3]
 
     # Mirror IREF up to one unit current in the VRFN diode
-    lappend devices [list UPN nmos PG NR VSS VSS 0.4 $lt 1]
+    lappend devices [list UPN nmos PG IREF NS VSS 0.4 $lt 1]
     lappend devices [list UPD pmos PG PG VDD VDD 1.0 0.5 1]
     lappend devices [list UPS pmos VRFN PG VDD VDD 1.0 0.5 $ratio]
     lappend devices [list PGOFF pmos PG SLEEPB VDD VDD 0.5 0.13 1]

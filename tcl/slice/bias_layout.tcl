@@ -180,6 +180,17 @@ proc mcml::slice::bias_bar {chain cols} {
     bias_emit paint m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] $y0 [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] $y1
 }
 
+# Join one column of each of two chains on a bar under the fingers
+proc mcml::slice::bias_link {left i right j} {
+    lassign [const cs_bar] y0 y1
+    set x0 [bias_col $left $i]
+    set x1 [bias_col $right $j]
+    foreach x [list $x0 $x1] {
+        bias_emit paint m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] 0.80
+    }
+    bias_emit paint m1 [expr {min($x0, $x1) - 0.13}] $y0 [expr {max($x0, $x1) + 0.13}] $y1
+}
+
 # Put a via on a column and return its height
 #
 # Narrow NMOS columns are stretched upwards to enclose the via.
@@ -320,21 +331,15 @@ proc mcml::slice::bias_plan {params} {
     }
     set devices [dict get $bias_draft devices]
 
-    # Place the sleep inverter clear of the left edge
-    set x [bias_chain IN 0.72 {{INVN VSS SLEEP}}]
-    bias_chain IP 0.72 {{INVP VDD SLEEP}}
+    # Place the sleep inverter and the VRFN switch clear of the left edge
+    set x [bias_chain IN 0.72 {{INVN SLEEP VSS} {VRFNOFF VSS VRFN}}]
+    bias_chain IP 0.72 {{INVP SLEEP VDD}}
 
-    # Place IREF on the site grid
-    set reach 0.0
-    foreach name {VRFNOFF NROFF PASSN} {
-        set reach [expr {$reach + [pitch [dict get $devices $name l]]}]
-    }
-    set x [snap [expr {[grid_up [expr {$x + 0.51 + $reach}]] - $reach}]]
-    bias_chain PN $x {{VRFNOFF VRFN VSS} {NROFF VSS NR} {PASSN NR IREF} {PASSN IREF NR}}
-    bias_chain PP [bias_col PN 2] {{PASSP NR IREF} {PASSP IREF NR}}
+    # Place the footer, and the IREF diode with IREF on the site grid
+    set x [bias_chain FT [expr {$x + 0.51}] {{FOOT VSS NS} {FOOT NS VSS} {FOOT VSS NS}}]
+    set x [bias_chain DN [grid_up [expr {$x + 0.51}]] {{REFD IREF NS} {UPN NS PG}}]
 
     # Place the mirrors and VRFN diode
-    set x [bias_chain DN [expr {[bias_col PN 4] + 0.51}] {{REFD NR VSS} {UPN VSS PG}}]
     set y [bias_chain GP [bias_col DN 0] {{PGOFF VDD PG}}]
     bias_chain MP [expr {$y + 0.51}] {{UPD PG VDD} {UPS VDD VRFN} {UPS VRFN VDD} {UPS VDD VRFN} {UPS VRFN VDD} {UPS VDD VRFN}}
     set x [bias_chain VN [expr {$x + 0.51}] {{VRFND VSS VRFN} {VRFND VRFN VSS} {VRFND VSS VRFN} {VRFND VRFN VSS}}]
@@ -402,7 +407,7 @@ proc mcml::slice::bias_plan {params} {
     set right [expr {max([lindex [bias_ends PB] 1], [lindex [bias_ends VO] 1])}]
     set width [format %.2f [grid_up [expr {$right + 0.15 + 0.33}]]]
     check_width $width
-    check_pin IREF [bias_col PN 3] $width
+    check_pin IREF [bias_col DN 0] $width
     bias_check_rows
 
     # Route and frame the cell
@@ -445,59 +450,67 @@ proc mcml::slice::bias_check_rows {} {
     }
 }
 
-# Route the sleep inverter, the IREF switches and the mirrors to VRFN
+# Route the sleep inverter, the IREF diode and its footer, and the mirrors to VRFN
 proc mcml::slice::bias_route_left {} {
     # Tie the sources to the rails
-    foreach {chain cols} {IN 0 IP 0 PN 1 DN 1 GP 0 MP {1 3 5} VN {0 2 4} DS {1 3 5} CA {0 1}} {
+    foreach {chain cols} {IN 1 IP 1 FT {0 2} GP 0 MP {1 3 5} VN {0 2 4} DS {1 3 5} CA {0 1}} {
         foreach i $cols {
             bias_rail $chain $i
         }
     }
 
     # Lift the inverter gates to SLEEPB
-    set x [snap [expr {[bias_col IN 0] - 0.30}]]
+    #
+    # The lift stands 0.45 um left of the SLEEP column, to keep its
+    # Metal2 clear of the SLEEP wire.
+    set x [snap [expr {[bias_col IN 0] - 0.45}]]
     bias_strip IN 0 0 [expr {[bias_gate IN 0] - 0.13 - $x + 0.15}]
     set g [bias_gate IN 0]
     bias_emit paint m1 [expr {$g - 0.13}] [bias_pad IN] [expr {$g + 0.13}] [bias_pad IP]
     bias_lift $x [bias_gvia IN $x] SLEEPB
 
-    # Run SLEEP to the switch gates
-    set x [bias_col IN 1]
-    bias_cvia IP 1
-    bias_vwire $x [bias_cvia IN 1] [bias_row pmos]
-    set xs [snap [expr {$x + 0.52}]]
-    bias_strip PP 0 1 [expr {[bias_gate PP 0] - 0.13 - $xs + 0.15}]
-    bias_hwire [bias_gvia PP $xs] $x $xs
-    bias_strip PN 0 1
-    set x [bias_col PN 1]
-    bias_emit paint m1 [expr {$x - 0.13}] [bias_pad PN] [expr {$x + 0.13}] [bias_pad PP]
+    # Run SLEEP to the VRFN switch gate
+    #
+    # The gate is joined on Metal2 at the height of the PMOS gates,
+    # because the VRFN lift beside it leaves no room lower down.
+    set x [bias_col IN 0]
+    bias_cvia IP 0
+    bias_vwire $x [bias_cvia IN 0] [bias_row pmos]
+    bias_strip IN 1 1
+    set g [bias_gate IN 1]
+    set y [bias_pad IP]
+    bias_emit paint m1 [expr {$g - 0.13}] [bias_pad IN] [expr {$g + 0.13}] $y
+    bias_emit paint m1 [expr {$g - 0.15}] [expr {$y - 0.13}] [expr {$g + 0.15}] [expr {$y + 0.09}]
+    set y [snap [expr {$y - 0.02}]]
+    bias_emit via via1 $g $y
+    bias_m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$g + 0.145}] [expr {$y + 0.1}]
 
     # Lift the VRFN switch drain
-    bias_lift [bias_col PN 0] [bias_cvia PN 0] VRFN
+    bias_lift [bias_col IN 2] [bias_cvia IN 2] VRFN
 
-    # Join NR to its mirror
-    bias_bar PN {2 4}
-    bias_jumper PN 4 DN 0
+    # Join the footer drains to the mirror sources
+    foreach i {1 3} {
+        bias_cvia FT $i
+    }
+    bias_hwire [bias_row nmos] [bias_col FT 1] [bias_col FT 3]
+    bias_link FT 3 DN 1
+
+    # Join IREF to its diode and the mirror gate
     bias_strip DN 0 1 [bias_reach DN 0 0]
     bias_rise DN 0
-    set y [bias_row high]
-    bias_cvia PP 0 high
-    bias_cvia PP 2 high
-    bias_hwire $y [bias_col PP 0] [bias_col PP 2]
-    bias_vwire [bias_col PN 2] [bias_cvia PN 2] $y
-
-    # Bring IREF to its pin
-    bias_cvia PN 3
-    bias_cvia PP 1
-    set x [bias_col PN 3]
+    bias_cvia DN 0
+    set x [bias_col DN 0]
     bias_emit pin IREF m2 [expr {$x - 0.1}] 0.78 [expr {$x + 0.1}] 2.66 bias
 
-    # Lift the switch gates to SLEEPB
-    set x [snap [expr {[bias_col PN 4] - 0.08}]]
-    bias_strip PN 2 3 0 [expr {$x + 0.15 - [bias_gate PN 3] - 0.13}]
-    bias_lift $x [bias_gvia PN $x] SLEEPB
-    bias_strip GP 0 0 0.15 0.15
-    set x [bias_gate GP 0]
+    # Lift the footer and PG switch gates to SLEEPB
+    #
+    # The PG switch is lifted 0.55 um left of its source, because a lift
+    # on its gate would crowd the IREF pin.
+    bias_strip FT 0 2
+    set x [bias_gate FT 1]
+    bias_lift $x [bias_gvia FT $x] SLEEPB
+    set x [snap [expr {[bias_col GP 0] - 0.55}]]
+    bias_strip GP 0 0 [expr {[bias_gate GP 0] - 0.13 - $x + 0.15}] 0.15
     bias_lift $x [bias_gvia GP $x] SLEEPB
 
     # Join PG to the PMOS mirror
