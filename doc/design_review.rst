@@ -103,7 +103,7 @@ These cases were found by reading the plan and the specification. Each concerns 
    * - 2.4
      - The IREF input can keep sinking 10 µA in deep sleep while ``bias.sleep_ratio`` counts only VDD current.
      - medium
-     - The bias cell opens the IREF path in deep sleep, and its bench adds the IREF current to the sleep current. ``mcml_bias_1`` passes IREF through a transmission gate, and ``benches/bias.sp`` sources IREF from a PMOS mirror that stops when the gate opens. In the sign-off run named in ``doc/ci.rst`` the sleep ratio is 4.7e-6 at tt and 5.8e-5 at ss.
+     - The bias cell opens the IREF path in deep sleep, and its bench adds the IREF current to the sleep current. ``mcml_bias_1`` puts a SLEEPB-gated footer under its reference diode and that diode's mirror, and ``benches/bias.sp`` sources IREF from a PMOS mirror that stops when the footer opens. In the sign-off run named in ``doc/ci.rst`` the sleep ratio is 4.7e-6 at tt and 5.8e-5 at ss.
      - none
    * - 2.5
      - ``demo.errors`` can pass on ideal wires between cells and at any slow clock.

@@ -83,7 +83,7 @@ The outputs of a sleeping cell both fall towards VSS and carry no valid level. A
 | VRFN | output | Metal3 track at y = 1.26 µm | analog |
 | VDD, VSS | supply | Metal1 rails as the kit's cells | 1.20 V, 0 V |
 
-While SLEEPB is low the cell blocks IREF, pulls VRFN to VSS and VRFP to VDD, and draws only leakage. When SLEEPB rises it starts from that state with no current flowing, because the replica output then sits low and the amplifier can only pull VRFP down.
+While SLEEPB is low a footer under the reference diode and its mirror is off, so IREF has no path to VSS, whatever supply the reference runs from. VRFN is pulled to VSS and VRFP to VDD, and the cell draws only leakage. When SLEEPB rises it starts from that state with no current flowing, because the replica output then sits low and the amplifier can only pull VRFP down.
 
 | mode | cells' SLEEPB | bias cell's SLEEPB | current |
 |---|---|---|---|
@@ -97,7 +97,7 @@ The swing target is the sum of a resistor drop, which grows by about 12 % from t
 
 ### Bias fixture
 
-Every logic cell is characterised and simulated with VRFP and VRFN from `mcml_bias_1` on a supply of its own, so that the bias cell's current is never counted as the cell's. IREF comes from `mcml_bias_reference` in `benches/bias_fixture.sp`, a PMOS mirror of an ideal 10 µA on the reference's own supply, so that IREF stops when the bias cell blocks it. The fixture lines are kept once, in the `[library]` table of `signoff/mcml.toml`, and the characteriser reads them from there.
+Every logic cell is characterised and simulated with VRFP and VRFN from `mcml_bias_1` on a supply of its own, so that the bias cell's current is never counted as the cell's. IREF comes from `mcml_bias_reference` in `benches/bias_fixture.sp`, a PMOS mirror of an ideal 10 µA on the reference's own supply, so that IREF stops when the bias cell's footer opens. The fixture lines are kept once, in the `[library]` table of `signoff/mcml.toml`, and the characteriser reads them from there.
 
 ### Bias bench
 
