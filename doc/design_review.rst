@@ -20,13 +20,13 @@ Findings of the plan review
      - Cells sized one at a time cannot share one replica bias, and a buffer with another load or tail swings from 0.11 V to 1.04 V.
      - high
      - One library unit (load, tail, unit current) in ``tcl/slice/unit.tcl``, and every cell built from whole units.
-     - The swing and ``loop_error_pct`` rows, and ``tests/loop.test``. In the sign-off run named in ``doc/ci.rst`` the buffer's swing rows pass with VRFP and VRFN from ``mcml_bias_1``, at 0.432 V at tt and 0.464 V at ss.
+     - The swing and ``loop_error_pct`` rows, and ``tests/loop.test``. In the sign-off run named in ``doc/ci.rst`` the buffer's swing rows pass with VRFP and VRFN from ``mcml_bias_1``, at 0.432 V at tt and 0.463 V at ss.
      - ``mcml:spec:*_loop``, ``plan:test:loop``
    * - 2
      - A single-level replica overstates the swing of two-level cells, so an AND2 swings 0.321 V at tt with the replica 10 % low.
      - medium
      - A two-level replica, a bias swing error of at most 5 %, and swing taken over every input vector.
-     - The ``bias_swing`` row, which passes in the sign-off run named in ``doc/ci.rst`` with the two-level replica 0.09 % from 0.40 V at tt and 2.52 % at ss, and the swing rows of the AND2, XOR2 and latch.
+     - The ``bias_swing`` row, which passes in the sign-off run named in ``doc/ci.rst`` with the two-level replica 0.05 % from 0.40 V at tt and 2.29 % at ss, and the swing rows of the AND2, XOR2 and latch.
      - ``mcml:spec:and2_*``, ``mcml:spec:xor2_*``, ``mcml:spec:dlat_*``
    * - 3
      - The latch wakes holding D rather than its stored state.
@@ -38,7 +38,7 @@ Findings of the plan review
      - A waking group pushes about 180 fC into VRFP and drives the swing above the ceiling for about 18 ns.
      - medium
      - One bias cell a sleep group, at most 64 unit load pairs a group, phase margin at both ends, and a group wake-up row.
-     - The ``bias_group_wake``, ``bias_stability_small`` and ``bias_stability_large`` rows, measured by ``benches/bias.sp`` and ``benches/bias_loop.tcl`` with 64 buffers on wired bias nets. In the sign-off run named in ``doc/ci.rst`` the group wakes in 24.7 ns at tt and 36.4 ns at ss, and the phase margin is 54.6 and 65.1 degrees with one buffer and 78.1 and 83.2 degrees with the group. ``tests/hand.test`` checks the margin with one buffer against the overshoot of a step.
+     - The ``bias_group_wake``, ``bias_stability_small`` and ``bias_stability_large`` rows, measured by ``benches/bias.sp`` and ``benches/bias_loop.tcl`` with 64 buffers on wired bias nets. In the sign-off run named in ``doc/ci.rst`` the group wakes in 24.7 ns at tt and 36.3 ns at ss, and the phase margin is 54.6 and 65.1 degrees with one buffer and 78.1 and 83.2 degrees with the group. ``tests/hand.test`` checks the margin with one buffer against the overshoot of a step.
      - none
    * - 5
      - The sleep ratio is 4.3e-4 to 6.0e-4 at ff, 1.32 V and 125 °C.
@@ -98,12 +98,12 @@ These cases were found by reading the plan and the specification. Each concerns 
    * - 2.3
      - ``bias.wake_ns`` names no load. The 10 µA reference needs about 58 ns to raise 1.28 pF of tail gates by 0.45 V, against about 1 ns with one cell.
      - medium
-     - ``bias.wake_ns`` is measured with a full group of 64 units on VRFN and VRFP, wiring included, and the cells' SLEEPB low. ``benches/bias.sp`` does so with 64 buffers, and the bias cell mirrors IREF up five times into VRFN so that the tail gates charge from 50 µA. In the sign-off run named in ``doc/ci.rst`` the wake-up takes 18.1 ns at tt and 27.3 ns at ss.
+     - ``bias.wake_ns`` is measured with a full group of 64 units on VRFN and VRFP, wiring included, and the cells' SLEEPB low. ``benches/bias.sp`` does so with 64 buffers, and the bias cell mirrors IREF up five times into VRFN so that the tail gates charge from 50 µA. In the sign-off run named in ``doc/ci.rst`` the wake-up takes 17.7 ns at tt and 26.9 ns at ss.
      - none
    * - 2.4
      - The IREF input can keep sinking 10 µA in deep sleep while ``bias.sleep_ratio`` counts only VDD current.
      - medium
-     - The bias cell opens the IREF path in deep sleep, and its bench adds the IREF current to the sleep current. ``mcml_bias_1`` puts a SLEEPB-gated footer under its reference diode and that diode's mirror, and ``benches/bias.sp`` sources IREF from a PMOS mirror that stops when the footer opens. In the sign-off run named in ``doc/ci.rst`` the sleep ratio is 4.7e-6 at tt and 5.8e-5 at ss.
+     - The bias cell opens the IREF path in deep sleep, and its bench adds the IREF current to the sleep current. ``mcml_bias_1`` puts a SLEEPB-gated footer under its reference diode and that diode's mirror, and ``benches/bias.sp`` sources IREF from a PMOS mirror that stops when the footer opens. In the sign-off run named in ``doc/ci.rst`` the sleep ratio is 3.9e-6 at tt and 4.9e-5 at ss.
      - none
    * - 2.5
      - ``demo.errors`` can pass on ideal wires between cells and at any slow clock.
@@ -139,7 +139,7 @@ The schematic of ``mcml_bias_1``, its benches and the way it sits in a row of it
      - With the reference on a supply 10 % above VDD at ss, the PMOS of the IREF pass gate conducts in deep sleep, and the sleep ratio is 1.24e-4.
      - medium
      - The pass gate is replaced by a SLEEPB-gated footer under the reference diode and its mirror, so IREF has no path in deep sleep.
-     - ``hand-bias-sleep-high-reference``
+     - ``hand-bias-sleep-high-reference``, which gives 4.9e-5 in the CI run named in ``doc/ci.rst``
    * - 3.4
      - The swing target follows the resistor corner and the supply apart from the process corner: +7.4 % with tt devices and worst resistors, −10.1 % with best resistors, −6.6 % with ss devices and typical resistors.
      - medium

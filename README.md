@@ -93,7 +93,7 @@ While SLEEPB is low a footer under the reference diode and its mirror is off, so
 
 The bias cell may enter deep sleep only after its group's SLEEPB is low, and it must be awake again no later than the group. A cell that is awake while its bias cell sleeps sees VRFP at VDD and VRFN at VSS, so both its outputs stand near VDD and its level is invalid. The bias cell's SLEEPB is a net of its own and is never joined to the SLEEPB of its group. Its SLEEPB track lies at the height of the slices' SLEEPB track, so a block must not bridge the bias cell's track piece to a neighbouring slice's. The cell is 60.48 µm wide, and its Liberty cell is marked `dont_use`, because it has no logic.
 
-The swing target is the sum of a resistor drop, which grows by about 12 % from tt to ss with the resistor corner and the temperature, and the amplifier's offset, which differs between the corners. The resistor length was chosen in schematic simulations to centre the replica swing between tt and ss, so the swing also moves with the supply alone. `tests/hand.test` probes the extracted cell off the sign-off corners. In the CI run named in `doc/ci.rst` it found the replica swing 3.73 % low at 1.08 V with typical devices at 25 °C, and 1.17 % low at ff_hot.
+The swing target is the sum of a resistor drop, which grows by about 12 % from tt to ss with the resistor corner and the temperature, and the amplifier's offset, which differs between the corners. The resistor length was chosen in schematic simulations to centre the replica swing between tt and ss, so the swing also moves with the supply alone. `tests/hand.test` probes the extracted cell off the sign-off corners. In the CI run named in `doc/ci.rst` it found the replica swing 3.71 % low at 1.08 V with typical devices at 25 °C, and 1.33 % low at ff_hot. With one process corner and another resistor corner the swing leaves 5 %, and those cases stand in `signoff/pending`.
 
 ### Bias fixture
 
@@ -118,12 +118,12 @@ The rows of the bias cell, from the bias bench in the sign-off run named in `doc
 
 | row | limit | tt | ss |
 |---|---|---|---|
-| `bias_swing` (`swing_error_pct`) | at most 5 % | 0.09 % | 2.52 % |
+| `bias_swing` (`swing_error_pct`) | at most 5 % | 0.05 % | 2.29 % |
 | `bias_stability_small` (`pm_small_deg`) | at least 45° | 54.6° | 65.1° |
 | `bias_stability_large` (`pm_large_deg`) | at least 45° | 78.1° | 83.2° |
-| `bias_wake` (`wake_ns`) | at most 100 ns | 18.1 ns | 27.3 ns |
-| `bias_group_wake` (`group_wake_ns`) | at most 50 ns | 24.7 ns | 36.4 ns |
-| `bias_sleep` (`sleep_ratio`) | at most 1e-4 | 4.7e-6 | 5.8e-5 |
+| `bias_wake` (`wake_ns`) | at most 100 ns | 17.7 ns | 26.9 ns |
+| `bias_group_wake` (`group_wake_ns`) | at most 50 ns | 24.7 ns | 36.3 ns |
+| `bias_sleep` (`sleep_ratio`) | at most 1e-4 | 3.9e-6 | 4.9e-5 |
 
 In the same run VRFP settles at 0.339 V at tt and 0.206 V at ss, and VRFN at 0.570 V and 0.615 V. The bias cell draws 207 µA from VDD awake at tt, the `SLEEPB` leakage state of its Liberty cell divided by VDD.
 
