@@ -114,7 +114,7 @@ These cases were found by reading the plan and the specification. Each concerns 
 Review of the bias cell
 -----------------------
 
-The schematic of ``mcml_bias_1``, its benches and the way it sits in a row of its group were reviewed against the plan's requirements before the cell was signed off. The failing cases below come from schematic-level ngspice runs of that review, except cases 3.2 and 3.7, which were found by reading the LEF. Each case names the test of ``tests/hand.test`` that now probes it on the extracted cell, or the pending key that holds it.
+A fault hunt against the plan's requirements covered the schematic of ``mcml_bias_1``, its benches and the way it sits in a row of its group, before the cell's layout was final. The failing cases below come from its schematic-level ngspice runs, except cases 3.2 and 3.7, which were found by reading the LEF. Each case names the test of ``tests/hand.test`` that now probes it on the extracted cell, or the pending key that holds it.
 
 .. list-table::
    :header-rows: 1
