@@ -46,6 +46,6 @@ The run is ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean 
      - not run
      - 6 min
 
-The library holds two cells, ``mcml_buf_1`` and the bias cell ``mcml_bias_1``. The buffer's characterisation runs 8 ngspice sessions (one static session and three arcs at each corner) with 25 transients in each arc, 150 transients in all, and the bias cell adds one static session at each corner. Every transient simulates the bias cell as the fixture, which makes each one about three times slower than with the ideal fixture of the first runs. At that rate the plan's 3,200 transients would take about 83 minutes on 2 cores, which is over the characterisation budget and stands in ``signoff/pending`` as ``plan:budget:characterisation``.
+The library holds two cells, ``mcml_buf_1`` and the bias cell ``mcml_bias_1``. The buffer's characterisation runs 8 ngspice sessions (one static session and three arcs at each corner) with 25 transients in each arc, 150 transients in all, and the bias cell adds one static session at each corner. Every transient simulates the bias cell as the fixture, so the stage took 230 s against 73 s in the CI run of commit 2249181, which had an ideal fixture. At that rate the plan's 3,200 transients would take about 83 minutes on 2 cores, which is over the characterisation budget and stands in ``signoff/pending`` as ``plan:budget:characterisation``.
 
 Within ``signoff run``, the logic check and the specification rows took 302 s each, the arcs check 78 s, the abutment check 72 s, the DRC 58 s and the two planted faults 16 s. The bias bench runs two 600 ns transients with 64 buffers and two loop-gain runs at each corner. The checks run in parallel, so their times add up to more than the stage. The whole of ``.ci/run`` took about 11 minutes.

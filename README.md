@@ -93,7 +93,7 @@ While SLEEPB is low a footer under the reference diode and its mirror is off, so
 
 The bias cell may enter deep sleep only after its group's SLEEPB is low, and it must be awake again no later than the group. A cell that is awake while its bias cell sleeps sees VRFP at VDD and VRFN at VSS, so both its outputs stand near VDD and its level is invalid. The bias cell's SLEEPB is a net of its own and is never joined to the SLEEPB of its group. Its SLEEPB track lies at the height of the slices' SLEEPB track, so a block must not bridge the bias cell's track piece to a neighbouring slice's. The cell is 60.48 µm wide, and its Liberty cell is marked `dont_use`, because it has no logic.
 
-The swing target is the sum of a resistor drop, which grows by about 12 % from tt to ss with the resistor corner and the temperature, and the amplifier's offset, which differs between the corners. The resistor length was chosen in schematic simulations to centre the replica swing between tt and ss, so the swing also moves with the supply alone. `tests/hand.test` probes the extracted cell off the sign-off corners. In the CI run named in `doc/ci.rst` it found the replica swing 3.71 % low at 1.08 V with typical devices at 25 °C, and 1.33 % low at ff_hot. With one process corner and another resistor corner the swing leaves 5 %, and those cases stand in `signoff/pending`.
+The swing target is the sum of a resistor drop and the amplifier's offset. The drop follows the rppd sheet resistance, which the kit's worst-case resistor corner raises from 260 to 286 ohm per square (10 %) before the rise with temperature, and the offset differs between the corners. The resistor length was chosen in schematic simulations to centre the replica swing between tt and ss, so the swing also moves with the supply alone. `tests/hand.test` probes the extracted cell off the sign-off corners. In the CI run named in `doc/ci.rst` it found the replica swing 3.71 % low at 1.08 V with typical devices at 25 °C, and 1.33 % low at ff_hot. With one process corner and another resistor corner the swing leaves 5 %, and those cases stand in `signoff/pending`.
 
 ### Bias fixture
 
