@@ -71,14 +71,11 @@ proc mcml::loop::gated_cdl {params source} {
     return "[join $lines \n]\n"
 }
 
-# Write the CDL of the bias cell from its parameters
+# Write the CDL of a cell from its device list
 #
-# Every finger is its own instance. The reference resistor is the kit's
-# rppd subcircuit with its substrate as the third node.
-proc mcml::loop::bias_cdl {params source} {
-    set cell [dict get $params cell]
-    set ports [mcml::slice::bias_ports]
-    set directions [mcml::slice::bias_pin_info]
+# Every finger is its own instance. A resistor is the kit's rppd
+# subcircuit with its substrate as the third node.
+proc mcml::loop::devices_cdl {cell ports directions devices source} {
     set lines {}
 
     # Head the file
@@ -91,7 +88,7 @@ proc mcml::loop::bias_cdl {params source} {
     lappend lines "*.PININFO [join $info]"
 
     # List every finger of every device
-    foreach entry [mcml::slice::bias_devices $params] {
+    foreach entry $devices {
         dict with entry {
             if {$kind eq "rppd"} {
                 lappend lines "X$name $d $s $b rppd w=[um $w] l=[um $l]"
@@ -107,10 +104,25 @@ proc mcml::loop::bias_cdl {params source} {
     return "[join $lines \n]\n"
 }
 
+# Write the CDL of the bias cell from its parameters
+proc mcml::loop::bias_cdl {params source} {
+    return [devices_cdl [dict get $params cell] [mcml::slice::bias_ports] \
+        [mcml::slice::bias_pin_info] [mcml::slice::bias_devices $params] $source]
+}
+
+# Write the CDL of a two-level cell from its parameters
+proc mcml::loop::stack_cdl {params source} {
+    return [devices_cdl [dict get $params cell] [mcml::slice::stack_ports] \
+        [mcml::slice::stack_pin_info] [mcml::slice::stack_devices $params] $source]
+}
+
 # Write the CDL of any cell from its parameters
 proc mcml::loop::cdl {params source} {
     if {[dict exists $params function] && [dict get $params function] eq "bias"} {
         return [bias_cdl $params $source]
+    }
+    if {[dict exists $params function] && [dict get $params function] in [mcml::slice::stack_functions]} {
+        return [stack_cdl $params $source]
     }
     return [gated_cdl $params $source]
 }
