@@ -3,8 +3,8 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-CELLS := mcml_buf_1 mcml_bias_1
-LOGIC := mcml_buf_1
+CELLS := mcml_buf_1 mcml_and2_1 mcml_xor2_1 mcml_bias_1
+LOGIC := mcml_buf_1 mcml_and2_1 mcml_xor2_1
 BUILD := build
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SLICE := $(wildcard tcl/slice/*.tcl)
