@@ -201,6 +201,36 @@ test arcs-senses {the buffer's A arc is positive to Y and negative to Y_N} -body
     dict get [lindex [mcml::char::arcs [mcml::char::function buf]] 0] outputs
 } -result {Y positive_unate Y_N negative_unate}
 
+test arcs-and2 {the AND2 has one arc of each pair and four SLEEPB arcs} -body {
+    lmap arc [mcml::char::arcs [mcml::char::function and2]] {mcml::char::arc_name $arc}
+} -result {A_B1_SLEEPB1 B_A1_SLEEPB1 SLEEPB_A0_B0 SLEEPB_A0_B1 SLEEPB_A1_B0 SLEEPB_A1_B1}
+
+test arcs-xor2 {the XOR2's A arc turns over with B} -body {
+    lmap arc [lrange [mcml::char::arcs [mcml::char::function xor2]] 0 1] {
+        list [mcml::char::arc_name $arc] [dict get $arc outputs]
+    }
+} -result {{A_B0_SLEEPB1 {Y positive_unate Y_N negative_unate}} {A_B1_SLEEPB1 {Y negative_unate Y_N positive_unate}}}
+
+foreach {function table} {
+    and2 {0 1 0 1 0 1 1 0}
+    xor2 {0 1 1 0 1 0 0 1}
+} {
+    test truth-$function "the $function outputs follow their gate, and fall asleep" -body {
+        set spec [mcml::char::function $function]
+        set found {}
+        foreach {a b} {0 0 0 1 1 0 1 1} {
+            foreach output {Y Y_N} {
+                lappend found [mcml::char::evaluate [dict get $spec outputs $output] [dict create A $a B $b SLEEPB 1]]
+            }
+            incr asleep [mcml::char::evaluate [dict get $spec outputs Y] [dict create A $a B $b SLEEPB 0]]
+            incr asleep [mcml::char::evaluate [dict get $spec outputs Y_N] [dict create A $a B $b SLEEPB 0]]
+        }
+        concat $found $asleep
+    } -setup {
+        set asleep 0
+    } -result [concat $table 0]
+}
+
 test function-unknown {an unknown function fails} -body {
     mcml::char::function nand9
 } -returnCodes error -match glob -result {*no characterisation*}
@@ -233,6 +263,35 @@ test slowest-last {the slowest side state wins when it comes last} -body {
     set tables [mcml::char::output_tables [list [fake_result {B 0} 1e-11] [fake_result {B 1} 3e-11]] $spec Y]
     list [lindex [dict get $tables A rise delay] 0 0] [lindex [dict get $tables A rise slew] 0 0]
 } -result {0.03 0.06}
+
+# Return a fake arc result of one sense with its own rise and fall delays
+proc fake_sensed {side sense rise fall} {
+    set result [fake_result $side 0]
+    dict set result arc outputs [list Y $sense]
+    for {set i 0} {$i < 5} {incr i} {
+        for {set j 0} {$j < 5} {incr j} {
+            foreach {input delay} [list rise $rise fall $fall] {
+                dict set result points "$i $j" edges Y $input [dict create delay $delay slew [expr {2 * $delay}]]
+            }
+        }
+    }
+    return $result
+}
+
+test non-unate-first {side states of both senses make a non-unate arc that keeps the slowest edges} -body {
+    set tables [mcml::char::output_tables [list [fake_sensed {B 1} negative_unate 2e-11 5e-11] [fake_sensed {B 0} positive_unate 1e-11 4e-11]] $spec Y]
+    list [dict get $tables A sense] [lindex [dict get $tables A rise delay] 0 0] [lindex [dict get $tables A fall delay] 0 0]
+} -result {non_unate 0.05 0.04}
+
+test non-unate-last {the same with the side states the other way round} -body {
+    set tables [mcml::char::output_tables [list [fake_sensed {B 0} positive_unate 1e-11 4e-11] [fake_sensed {B 1} negative_unate 2e-11 5e-11]] $spec Y]
+    list [dict get $tables A sense] [lindex [dict get $tables A rise delay] 0 0] [lindex [dict get $tables A fall delay] 0 0]
+} -result {non_unate 0.05 0.04}
+
+test unate-kept {side states of one sense keep it} -body {
+    set tables [mcml::char::output_tables [list [fake_sensed {B 0} negative_unate 1e-11 4e-11] [fake_sensed {B 1} negative_unate 2e-11 3e-11]] $spec Y]
+    list [dict get $tables A sense] [lindex [dict get $tables A rise delay] 0 0] [lindex [dict get $tables A fall delay] 0 0]
+} -result {negative_unate 0.04 0.02}
 
 test energy-load {each output gives back half the load's C V^2} -body {
     set tables [mcml::char::energy_tables [fake_result {B 1} 1e-11] Y 1.2]

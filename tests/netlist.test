@@ -144,4 +144,97 @@ test netlist-bias-7 {a resistor below the kit's width is refused} -body {
     mcml::loop::cdl $narrow test
 } -returnCodes error -match glob -result {reference resistor 0.45 by * um is below 0.5 um or off the 10 nm step}
 
+# Check the two-level cells' netlists
+
+set known_and2 [mcml::slice::read_source [file join $cases known_and2.tcl]]
+set known_xor2 [mcml::slice::read_source [file join $cases known_xor2.tcl]]
+
+# Return the output that a two-level network pulls low for A and B
+#
+# Each NMOS of the network is a switch that conducts when its gate is
+# at logic 1, and the tail's current is followed from CS up to the one
+# output it reaches.
+proc pulled_low {text a b} {
+    set levels [dict create A $a A_N [expr {!$a}] B $b B_N [expr {!$b}] VRFN 1]
+    set reached {CS}
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach line [split $text \n] {
+            if {![regexp {^M\S+ (\S+) (\S+) (\S+) VSS sg13_lv_nmos} $line -> d g s]} {
+                continue
+            }
+            if {![dict exists $levels $g] || ![dict get $levels $g]} {
+                continue
+            }
+            if {$s in $reached && $d ni $reached} {
+                lappend reached $d
+                set grown 1
+            }
+        }
+    }
+    return [lsort [lsearch -all -inline -regexp $reached {^Y}]]
+}
+
+test netlist-stack-1 {known AND2 matches its expected CDL} -body {
+    split [string trimright [mcml::loop::cdl $known_and2 tests/cases/known_and2.tcl] \n] \n
+} -result [split [string trimright [slurp [file join $cases known_and2.cdl]] \n] \n]
+
+foreach cell {mcml_and2_1 mcml_xor2_1} {
+    test netlist-stack-$cell {committed $cell matches its committed CDL} -body {
+        set params [mcml::slice::read_source [file join $root cells $cell $cell.tcl]]
+        string equal [mcml::loop::cdl $params cells/$cell/$cell.tcl] [slurp [file join $root cells $cell $cell.cdl]]
+    } -result 1
+}
+
+set index 2
+foreach {function vectors} {
+    and2 {{0 0} Y {0 1} Y {1 0} Y {1 1} Y_N}
+    xor2 {{0 0} Y {0 1} Y_N {1 0} Y_N {1 1} Y}
+} {
+    set text [mcml::loop::cdl [set known_$function] test]
+    foreach {vector low} $vectors {
+        incr index
+        test netlist-stack-$index "$function with A B = $vector pulls only $low low" -body {
+            pulled_low $text {*}$vector
+        } -result $low
+    }
+}
+
+test netlist-stack-11 {every finger of the XOR2 device list is one instance} -body {
+    set fingers 0
+    foreach device [mcml::slice::stack_devices $known_xor2] {
+        incr fingers [dict get $device nf]
+    }
+    list $fingers [device_count [mcml::loop::cdl $known_xor2 test]]
+} -result {20 20}
+
+test netlist-stack-12 {no two-level instance has a multiplier} -body {
+    lsearch -all -inline -regexp [split [mcml::loop::cdl $known_xor2 test] \n] {\ym=}
+} -result {}
+
+test netlist-stack-13 {an unknown function is refused} -body {
+    mcml::loop::stack_cdl [dict replace $known_and2 function or3] test
+} -returnCodes error -result {two-level cell function 'or3' has no network; the generator builds and2, xor2}
+
+test netlist-stack-14 {an odd finger count of the lower pair is refused} -body {
+    mcml::loop::cdl [dict replace $known_and2 lower {w 0.5 l 0.13 nf 3}] test
+} -returnCodes error -result {lower pair finger count 3 is not an even number of at least 2}
+
+test netlist-stack-15 {drive 2 is refused} -body {
+    mcml::loop::cdl [dict replace $known_xor2 drive 2] test
+} -returnCodes error -match glob -result {two-level cell drive 2 is not built yet*}
+
+test netlist-stack-16 {a missing pair is refused} -body {
+    mcml::loop::cdl [dict remove $known_xor2 upper] test
+} -returnCodes error -result {two-level cell parameters lack 'upper'}
+
+test netlist-stack-17 {an upper finger too wide for the NMOS band is refused} -body {
+    mcml::loop::cdl [dict replace $known_and2 upper {w 0.8 l 0.13 nf 2}] test
+} -returnCodes error -match glob -result {upper pair finger width 0.8 um is outside*}
+
+test netlist-stack-18 {G1 and G2 of unequal length are refused} -body {
+    mcml::loop::cdl [dict replace $known_and2 g1 {w 0.4 l 0.15}] test
+} -returnCodes error -result {G1 and G2 must share one length, because their gates are joined on one column}
+
 cleanupTests

@@ -559,22 +559,60 @@ test pick-place {a place with a comma names its corner} -body {
 # Compare with the kit's cell in both orders of rise and fall
 
 test kit-1 {rise is the slower at tt} -body {
-    set figures [mcml::char::kit_figures [file join $cases kit_buf_tt.lib] sg13g2_buf_1 A 15e-12 4e-15 tt]
+    set figures [mcml::char::kit_figures [file join $cases kit_buf_tt.lib] sg13g2_buf_1 {A} 15e-12 4e-15 tt]
     lmap key {rise fall delay area leakage} {format %.6g [dict get $figures $key]}
 } -result {5.4e-11 5e-11 5.4e-11 7.2576 1.1e-10}
 
 test kit-2 {fall is the slower at ss, with indices from the template} -body {
-    set figures [mcml::char::kit_figures [file join $cases kit_buf_ss.lib] sg13g2_buf_1 A 15e-12 10e-15 ss]
+    set figures [mcml::char::kit_figures [file join $cases kit_buf_ss.lib] sg13g2_buf_1 {A} 15e-12 10e-15 ss]
     lmap key {rise fall delay leakage} {format %.6g [dict get $figures $key]}
 } -result {1.44e-10 1.54e-10 1.54e-10 2.5e-09}
 
 test kit-3 {off-grid on both axes} -body {
-    set figures [mcml::char::kit_figures [file join $cases kit_buf_tt.lib] sg13g2_buf_1 A 15e-12 2.5e-15 tt]
+    set figures [mcml::char::kit_figures [file join $cases kit_buf_tt.lib] sg13g2_buf_1 {A} 15e-12 2.5e-15 tt]
     lmap key {rise fall} {format %.6g [dict get $figures $key]}
 } -result {4.8e-11 4.4e-11}
 
+test kit-xor-1 {the arc without a side state is taken, and B's slower rise wins} -body {
+    set figures [mcml::char::kit_figures [file join $cases kit_xor_tt.lib] sg13g2_xor2_1 {A B} 10e-12 1e-15 tt]
+    lmap key {rise fall delay} {format %.6g [dict get $figures $key]}
+} -result {7e-11 5e-11 7e-11}
+
+test kit-xor-2 {the same with the inputs the other way round} -body {
+    set figures [mcml::char::kit_figures [file join $cases kit_xor_tt.lib] sg13g2_xor2_1 {B A} 10e-12 1e-15 tt]
+    lmap key {rise fall delay} {format %.6g [dict get $figures $key]}
+} -result {7e-11 5e-11 7e-11}
+
+test kit-xor-3 {A alone gives its own plain arc} -body {
+    set figures [mcml::char::kit_figures [file join $cases kit_xor_tt.lib] sg13g2_xor2_1 {A} 10e-12 16e-15 tt]
+    lmap key {rise fall delay} {format %.6g [dict get $figures $key]}
+} -result {9e-11 8e-11 9e-11}
+
+test kit-xor-4 {two arcs of one pin without a side state fail} -body {
+    set text [string map {{when : "B";} {}} [slurp [file join $cases kit_xor_tt.lib]]]
+    set path [file join [temporaryDirectory] kit_xor_plain.lib]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    mcml::char::kit_figures $path sg13g2_xor2_1 {A} 10e-12 1e-15 tt
+} -cleanup {
+    file delete $path
+} -returnCodes error -result {sg13g2_xor2_1 has 3 timing arcs from A}
+
+test load-words-1 {two loads on one pin} -body {
+    mcml::char::load_words {A A}
+} -result {twice the capacitance of the A pin}
+
+test load-words-2 {one load on each of two pins} -body {
+    mcml::char::load_words {A B}
+} -result {the capacitance of the A pin plus the capacitance of the B pin}
+
+test load-words-3 {no pin fails} -body {
+    mcml::char::load_words {}
+} -returnCodes error -result {a load of no input pins is not described}
+
 test kit-4 {a kit file of another corner fails} -body {
-    mcml::char::kit_figures [file join $cases kit_buf_tt.lib] sg13g2_buf_1 A 15e-12 4e-15 ss
+    mcml::char::kit_figures [file join $cases kit_buf_tt.lib] sg13g2_buf_1 {A} 15e-12 4e-15 ss
 } -returnCodes error -match glob -result {*kit_buf_tt.lib is at 1.2 V and 25 C, not at the ss corner (1.08 V, 125 C)}
 
 test kit-5 {a load outside the kit's table fails} -body {
@@ -644,8 +682,8 @@ test missing-11 {a library that the run did not read fails} -body {
 } -returnCodes error -match glob -result {the run in * did not read *kit_buf_ss.lib}
 
 test missing-12 {a cell without a datasheet fails} -body {
-    mcml::char::datasheet mcml_and2_1 $fixture
-} -returnCodes error -result {no datasheet is defined for mcml_and2_1; there are datasheets of mcml_buf_1}
+    mcml::char::datasheet mcml_dlat_1 $fixture
+} -returnCodes error -result {no datasheet is defined for mcml_dlat_1; there are datasheets of mcml_buf_1, mcml_and2_1, mcml_xor2_1}
 
 test missing-13 {a run without a name fails} -body {
     mcml::char::datasheet mcml_buf_1 [dict replace $fixture run_name { }]

@@ -10,7 +10,17 @@ namespace eval mcml::char {
             pairs {A} \
             cmos {SLEEPB} \
             bias {VRFP VRFN} \
-            outputs {Y {A & SLEEPB} Y_N {!A & SLEEPB}}]]
+            outputs {Y {A & SLEEPB} Y_N {!A & SLEEPB}}] \
+        and2 [dict create \
+            pairs {A B} \
+            cmos {SLEEPB} \
+            bias {VRFP VRFN} \
+            outputs {Y {A & B & SLEEPB} Y_N {!(A & B) & SLEEPB}}] \
+        xor2 [dict create \
+            pairs {A B} \
+            cmos {SLEEPB} \
+            bias {VRFP VRFN} \
+            outputs {Y {(A ^ B) & SLEEPB} Y_N {!(A ^ B) & SLEEPB}}]]
 
     # Swing of an MCML pin below VDD, in V
     variable swing_v 0.40

@@ -5,9 +5,13 @@ package require csv
 package require sha256
 
 namespace eval mcml::char {
-    # Cells with a datasheet, their figure prefix and their kit counterpart
+    # Cells with a datasheet, their figure prefix, their kit counterpart,
+    # the inputs whose slowest arc the kit's delay takes, and the input
+    # pins that the delay bench loads each output with
     variable sheets [dict create \
-        mcml_buf_1 {prefix buf kit sg13g2_buf_1 input A summary "gated buffer with complementary MCML outputs"}]
+        mcml_buf_1 {prefix buf kit sg13g2_buf_1 inputs {A} loads {A A} summary "gated buffer with complementary MCML outputs"} \
+        mcml_and2_1 {prefix and2 kit sg13g2_and2_1 inputs {A B} loads {A B} summary "gated two-input AND with complementary MCML outputs (AND2 and NAND2)"} \
+        mcml_xor2_1 {prefix xor2 kit sg13g2_xor2_1 inputs {A B} loads {A B} summary "gated two-input exclusive OR with complementary MCML outputs (XOR2 and XNOR2)"}]
 
     # The kit's standard-cell Liberty file at each corner
     variable kit_files [dict create \
@@ -159,8 +163,9 @@ proc mcml::char::check_judged {run path root} {
 # Return the kit cell's area, leakage and delay at one corner
 #
 # The delay is interpolated at the given input slew (s) and load (F),
-# and is the slower of the rise and fall delays of the arc from input.
-proc mcml::char::kit_figures {path name input slew load corner} {
+# and is the slowest of the rise and fall delays of the arcs from the
+# inputs.
+proc mcml::char::kit_figures {path name inputs slew load corner} {
     set library [read_liberty $path]
     set conditions [mcml::char::corner $corner]
     set vdd [number_attribute $library nom_voltage]
@@ -172,13 +177,18 @@ proc mcml::char::kit_figures {path name input slew load corner} {
     set time [unit_scale $library time]
     set capacitance [unit_scale $library capacitance]
 
-    # Interpolate the arc from the input
-    set timing [arc_timing $cell $input]
-    set delays [dict create]
-    foreach kind {cell_rise cell_fall} {
-        dict set delays $kind [expr {$time * [interpolate \
-            [table [liberty_group $timing $kind] $library] \
-            [expr {$slew / $time}] [expr {$load / $capacitance}]]}]
+    # Interpolate the arc from each input
+    set delays [dict create cell_rise {} cell_fall {}]
+    foreach input $inputs {
+        set timing [arc_timing $cell $input]
+        foreach kind {cell_rise cell_fall} {
+            dict lappend delays $kind [expr {$time * [interpolate \
+                [table [liberty_group $timing $kind] $library] \
+                [expr {$slew / $time}] [expr {$load / $capacitance}]]}]
+        }
+    }
+    dict for {kind values} $delays {
+        dict set delays $kind [pick greatest $values]
     }
 
     return [dict create \
@@ -193,6 +203,25 @@ proc mcml::char::kit_figures {path name input slew load corner} {
 proc mcml::char::pin_capacitance {library cell pin} {
     set group [liberty_group [liberty_cell $library $cell] pin $pin]
     return [expr {[number_attribute $group capacitance] * [unit_scale $library capacitance]}]
+}
+
+# Describe in words a load made of input pins
+proc mcml::char::load_words {pins} {
+    set counts [dict create]
+    foreach pin $pins {
+        dict incr counts $pin
+    }
+    set terms {}
+    dict for {pin count} $counts {
+        if {![dict exists {1 {} 2 {twice } 3 {three times }} $count]} {
+            error "a load of $count $pin pins is not described"
+        }
+        lappend terms "[dict get {1 {} 2 {twice } 3 {three times }} $count]the capacitance of the $pin pin"
+    }
+    if {[llength $terms] == 0} {
+        error "a load of no input pins is not described"
+    }
+    return [join $terms " plus "]
 }
 
 # Join words as a list in a sentence
@@ -257,7 +286,8 @@ proc mcml::char::datasheet {name settings} {
     set sheet [dict get $sheets $name]
     set prefix [dict get $sheet prefix]
     set kit [dict get $sheet kit]
-    set input [dict get $sheet input]
+    set inputs [dict get $sheet inputs]
+    set loaded [dict get $sheet loads]
     set corners [corner_names]
     set run [read_run [dict get $settings report] [dict get $settings values]]
     set run_name [string trim [dict get $settings run_name]]
@@ -306,10 +336,13 @@ proc mcml::char::datasheet {name settings} {
         }
         set load [dict get $settings load]
         if {$load eq ""} {
-            set load [expr {2 * [pin_capacitance [dict get $libraries $corner] $name $input]}]
+            set load 0.0
+            foreach pin $loaded {
+                set load [expr {$load + [pin_capacitance [dict get $libraries $corner] $name $pin]}]
+            }
         }
         finite "load" $load
-        set figures [kit_figures [dict get $settings kit_libs $corner] $kit $input $slew $load $corner]
+        set figures [kit_figures [dict get $settings kit_libs $corner] $kit $inputs $slew $load $corner]
         dict set figures load $load
         dict set compared $corner $figures
     }
@@ -372,11 +405,11 @@ proc mcml::char::datasheet {name settings} {
     lappend lines {*}[rst_heading "Comparison with $kit" -]
     set sources [lmap corner $corners {format "%s (%s)" [dict get $compared $corner library] $corner}]
     if {[dict get $settings load] eq ""} {
-        set load_words "twice the capacitance of the $input pin of $name in the library of that corner"
+        set load_words "[load_words $loaded] of $name in the library of that corner"
     } else {
         set load_words "the load that the delay bench drives"
     }
-    lappend lines "The kit's ``$kit`` is given beside ``$name`` at the same corner, load and input slew. Its figures are read from the kit's Liberty libraries [join_words $sources]. Its delay is interpolated in the kit's tables at an input slew of [significant [expr {$slew * 1e12}] 3] ps and at the load in the table, which is $load_words, and it is the slower of its rise and fall delays." ""
+    lappend lines "The kit's ``$kit`` is given beside ``$name`` at the same corner, load and input slew. Its figures are read from the kit's Liberty libraries [join_words $sources]. Its delay is interpolated in the kit's tables at an input slew of [significant [expr {$slew * 1e12}] 3] ps and at the load in the table, which is $load_words, and it is [expr {[llength $inputs] > 1 ? "the slowest of its rise and fall delays from [join_words [lmap pin $inputs {format ``%s`` $pin}]]" : "the slower of its rise and fall delays"}]." ""
     lappend lines "The power of ``$name`` is VDD times its tail current while active and VDD times its sleep current while asleep. The kit's cell has no sleep mode, so its leakage stands in both power rows, and its switching power, which grows with the toggle rate, is not included." ""
     set header [list Quantity Unit]
     foreach corner $corners {

@@ -449,7 +449,8 @@ proc mcml::char::timing_arcs {pin} {
 # Return the timing group of the one arc from a pin
 #
 # The arc is looked for on the named output pin, or on every pin of
-# the cell when none is named.
+# the cell when none is named. Where a pin has arcs for several side
+# states, each with a when, and one without, the one without is taken.
 proc mcml::char::arc_timing {cell related {output *}} {
     set found {}
     foreach pin [liberty_groups $cell pin $output] {
@@ -457,6 +458,15 @@ proc mcml::char::arc_timing {cell related {output *}} {
             if {[dict get $arc related] eq $related} {
                 lappend found $arc
             }
+        }
+    }
+    if {[llength $found] > 1} {
+        set plain [lmap arc $found {
+            if {[has_attribute [dict get $arc timing] when]} continue
+            set arc
+        }]
+        if {[llength $plain] == 1} {
+            set found $plain
         }
     }
     if {[llength $found] != 1} {

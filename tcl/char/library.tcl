@@ -43,7 +43,8 @@ proc mcml::char::table_group {indent kind template rows} {
 # Build the tables of one output from the runs of its arcs
 #
 # An arc that several side states make keeps, at each grid point, the
-# delay and slew of the slowest side state.
+# delay and slew of the slowest side state. Side states that turn the
+# output over in opposite senses make the arc non-unate.
 proc mcml::char::output_tables {results spec output} {
     variable slews_ns
     variable loads_pf
@@ -55,7 +56,11 @@ proc mcml::char::output_tables {results spec output} {
         }
         set related [dict get $arc related]
         set sense [dict get $arc outputs $output]
-        dict set tables $related sense $sense
+        if {[dict exists $tables $related sense] && [dict get $tables $related sense] ne $sense} {
+            dict set tables $related sense non_unate
+        } else {
+            dict set tables $related sense $sense
+        }
         foreach input {rise fall} {
             set direction [expr {($input eq "rise") == ($sense eq "positive_unate") ? "rise" : "fall"}]
             for {set i 0} {$i < [llength $slews_ns]} {incr i} {
