@@ -99,6 +99,22 @@ test log-error {an error line in a log fails} -body {
     mcml::char::check_log "Note: fine\nError: unknown subckt: x1\n" run.log
 } -returnCodes error -match glob -result {*reported a failure*}
 
+test log-singular-recovered {a singular matrix that gmin stepping then solves passes} -body {
+    mcml::char::check_log " Reference value :  0.0Warning: singular matrix:  check node x.n1\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 9\n" run.log
+} -result 1
+
+test log-singular-alone {a singular matrix with no gmin stepping after it fails} -body {
+    mcml::char::check_log "Warning: singular matrix:  check node x.n1\nNo. of Data Rows : 9\n" run.log
+} -returnCodes error -match glob -result {*reported a failure*singular matrix*}
+
+test log-singular-unfinished {a singular matrix whose gmin stepping does not complete fails} -body {
+    mcml::char::check_log "Warning: singular matrix:  check node x.n1\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" run.log
+} -returnCodes error -match glob -result {*reported a failure*singular matrix*}
+
+test log-singular-last {a singular matrix on the last line fails} -body {
+    mcml::char::check_log "Note: fine\nWarning: singular matrix:  check node x.n1" run.log
+} -returnCodes error -match glob -result {*reported a failure*singular matrix*}
+
 test log-clean {the fixture's log passes} -body {
     mcml::char::check_log $log run.log
 } -result 1

@@ -106,11 +106,25 @@ proc mcml::char::run {folder deck} {
 }
 
 # Refuse a log that reports an error or an incomplete run
+#
+# An operating point that first meets a singular matrix and then
+# completes dynamic gmin stepping has converged, as the two notes right
+# after the warning show. The bias cell's node between its two resistor
+# parts does this at some starts. Any other singular matrix fails.
 proc mcml::char::check_log {text log} {
-    foreach line [split $text \n] {
+    set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
         if {[regexp -nocase {^\s*(error|fatal)\y} $line]
-                || [regexp {(singular matrix|timestep too small|no convergence|simulation\(s\) aborted)} $line]} {
+                || [regexp {(timestep too small|no convergence|simulation\(s\) aborted)} $line]} {
             error "ngspice reported a failure in $log: [string trim $line]"
+        }
+        if {[regexp {singular matrix} $line]} {
+            set notes [lmap next [lrange $lines $i+1 $i+2] {string trim $next}]
+            if {$notes ne {{Note: Starting dynamic gmin stepping} {Note: Dynamic gmin stepping completed}}} {
+                error "ngspice reported a failure in $log: [string trim $line]"
+            }
+            incr i 2
         }
     }
     return 1
