@@ -155,7 +155,7 @@ set known_xor2 [mcml::slice::read_source [file join $cases known_xor2.tcl]]
 # at logic 1, and the tail's current is followed from CS up to the one
 # output it reaches.
 proc pulled_low {text a b} {
-    set levels [dict create A $a A_N [expr {!$a}] B $b B_N [expr {!$b}] VRFN 1]
+    set levels [dict create A $a A_N [expr {!$a}] B $b B_N [expr {!$b}] VRFN 1 VDD 1]
     set reached {CS}
     set grown 1
     while {$grown} {

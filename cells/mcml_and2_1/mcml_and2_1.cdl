@@ -13,14 +13,18 @@ MMAN_1 Y A_N MID VSS sg13_lv_nmos w=0.5u l=0.13u
 MMAN_2 Y A_N MID VSS sg13_lv_nmos w=0.5u l=0.13u
 MMAN_3 Y A_N MID VSS sg13_lv_nmos w=0.5u l=0.13u
 MMAN_4 Y A_N MID VSS sg13_lv_nmos w=0.5u l=0.13u
+MMD_1 Y VDD MIDN VSS sg13_lv_nmos w=0.5u l=0.13u
+MMD_2 Y VDD MIDN VSS sg13_lv_nmos w=0.5u l=0.13u
+MMD_3 Y VDD MIDN VSS sg13_lv_nmos w=0.5u l=0.13u
+MMD_4 Y VDD MIDN VSS sg13_lv_nmos w=0.5u l=0.13u
 MMB_1 MID B CS VSS sg13_lv_nmos w=0.5u l=0.13u
 MMB_2 MID B CS VSS sg13_lv_nmos w=0.5u l=0.13u
 MMB_3 MID B CS VSS sg13_lv_nmos w=0.5u l=0.13u
 MMB_4 MID B CS VSS sg13_lv_nmos w=0.5u l=0.13u
-MMBN_1 Y B_N CS VSS sg13_lv_nmos w=0.5u l=0.13u
-MMBN_2 Y B_N CS VSS sg13_lv_nmos w=0.5u l=0.13u
-MMBN_3 Y B_N CS VSS sg13_lv_nmos w=0.5u l=0.13u
-MMBN_4 Y B_N CS VSS sg13_lv_nmos w=0.5u l=0.13u
+MMBN_1 MIDN B_N CS VSS sg13_lv_nmos w=0.5u l=0.13u
+MMBN_2 MIDN B_N CS VSS sg13_lv_nmos w=0.5u l=0.13u
+MMBN_3 MIDN B_N CS VSS sg13_lv_nmos w=0.5u l=0.13u
+MMBN_4 MIDN B_N CS VSS sg13_lv_nmos w=0.5u l=0.13u
 MTAIL_1 CS VRFN VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 MTAIL_2 CS VRFN VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 MTAIL_3 CS VRFN VSS VSS sg13_lv_nmos w=0.5u l=0.5u

@@ -18,14 +18,17 @@ namespace eval mcml::slice {
     #
     # Each entry is a pair device with its drain, gate and source, and
     # whether it sits on the upper or the lower level. The lower pair
-    # takes B and steers the tail current into one upper pair on A, or
-    # straight to an output.
+    # takes B and steers the tail current into an upper pair on A. The
+    # AND2's B_N current passes an upper device held on (MD), so every
+    # vector sees two levels, as the bias cell's replica does, and the
+    # common source no longer steps with B.
     variable stack_networks [dict create \
         and2 {
             MA  upper Y_N A   MID
             MAN upper Y   A_N MID
-            MB  lower MID B   CS
-            MBN lower Y   B_N CS
+            MD  upper Y   VDD MIDN
+            MB  lower MID  B   CS
+            MBN lower MIDN B_N CS
         } \
         xor2 {
             MA1  upper Y   A   MIDB

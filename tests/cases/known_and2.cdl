@@ -9,10 +9,12 @@ MMA_1 Y_N A MID VSS sg13_lv_nmos w=0.6u l=0.15u
 MMA_2 Y_N A MID VSS sg13_lv_nmos w=0.6u l=0.15u
 MMAN_1 Y A_N MID VSS sg13_lv_nmos w=0.6u l=0.15u
 MMAN_2 Y A_N MID VSS sg13_lv_nmos w=0.6u l=0.15u
+MMD_1 Y VDD MIDN VSS sg13_lv_nmos w=0.6u l=0.15u
+MMD_2 Y VDD MIDN VSS sg13_lv_nmos w=0.6u l=0.15u
 MMB_1 MID B CS VSS sg13_lv_nmos w=0.5u l=0.13u
 MMB_2 MID B CS VSS sg13_lv_nmos w=0.5u l=0.13u
-MMBN_1 Y B_N CS VSS sg13_lv_nmos w=0.5u l=0.13u
-MMBN_2 Y B_N CS VSS sg13_lv_nmos w=0.5u l=0.13u
+MMBN_1 MIDN B_N CS VSS sg13_lv_nmos w=0.5u l=0.13u
+MMBN_2 MIDN B_N CS VSS sg13_lv_nmos w=0.5u l=0.13u
 MTAIL_1 CS VRFN VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 MTAIL_2 CS VRFN VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 MTAIL_3 CS VRFN VSS VSS sg13_lv_nmos w=0.5u l=0.5u
