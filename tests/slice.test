@@ -430,6 +430,141 @@ test slice-bias-9 {resistor too wide for the NMOS band is refused} -body {
     mcml::slice::bias_plan [dict replace $bias resistor {w 0.8 l 18.1}]
 } -returnCodes error -match glob -result {reference resistor width 0.8 um does not fit*}
 
+# Plan the two-level cells
+
+set stack_cases [dict create]
+foreach cell {mcml_and2_1 mcml_xor2_1} {
+    set params [mcml::slice::read_source [file join $root cells $cell $cell.tcl]]
+    dict set stack_cases $cell $params
+}
+dict set stack_cases stack_small [mcml::slice::read_source [file join $cases stack_small.tcl]]
+set stack_plans [dict map {cell params} $stack_cases {mcml::slice::stack_plan $params}]
+
+# Return the widest gap between Metal2 steps of a plan, on a 5 nm scan
+proc free_m2 {plan} {
+    set covered [dict create]
+    foreach step [dict get $plan steps] {
+        set args [lassign $step op]
+        set span {}
+        switch -- $op {
+            paint { if {[lindex $args 0] eq "m2"} { set span [list [lindex $args 1] [lindex $args 3]] } }
+            pin { if {[lindex $args 1] eq "m2"} { set span [list [lindex $args 2] [lindex $args 4]] } }
+            via { set span [list [expr {[lindex $args 1] - 0.1}] [expr {[lindex $args 1] + 0.1}]] }
+            stack { set span [list [expr {[lindex $args 0] - 0.19}] [expr {[lindex $args 0] + 0.19}]] }
+        }
+        if {$span ne ""} {
+            lassign $span x0 x1
+            for {set k [expr {int(round($x0 / 0.005))}]} {$k < round($x1 / 0.005)} {incr k} {
+                dict set covered $k 1
+            }
+        }
+    }
+    set keys [lsort -integer [dict keys $covered]]
+    set best 0
+    foreach a [lrange $keys 0 end-1] b [lrange $keys 1 end] {
+        set best [expr {max($best, ($b - $a - 1) * 0.005)}]
+    }
+    return [format %.3f $best]
+}
+
+dict for {cell plan} $stack_plans {
+    set params [dict get $stack_cases $cell]
+    set width [dict get $plan width]
+
+    test slice-stack-width-$cell "$cell is a whole number of sites" -body {
+        mcml::slice::check_width $width
+        mcml::slice::on_step $width 0.48
+    } -result 1
+
+    test slice-stack-pins-$cell "$cell has every port as a pin" -body {
+        lsort [lmap step [steps_like $plan {pin *}] {lindex $step 1}]
+    } -result [lsort [mcml::slice::stack_ports]]
+
+    test slice-stack-grid-$cell "$cell's signal pins sit on the grid inside the margins" -body {
+        set wrong {}
+        foreach step [steps_like $plan {pin * m2 *}] {
+            lassign $step - net - x0 - x1
+            if {[catch {mcml::slice::check_pin $net [expr {($x0 + $x1) / 2.0}] $width} message]} {
+                lappend wrong $message
+            }
+        }
+        list [llength [steps_like $plan {pin * m2 *}]] $wrong
+    } -result {6 {}}
+
+    test slice-stack-fingers-$cell "$cell draws each device's fingers once" -body {
+        set wrong {}
+        foreach device [mcml::slice::stack_devices $params] {
+            set name [dict get $device name]
+            set drawn 0
+            foreach step [steps_like $plan {device *}] {
+                if {[regexp "^${name}_\\d+\$" [lindex $step 1]]} {
+                    incr drawn [lindex $step 5]
+                }
+            }
+            if {$drawn != [dict get $device nf]} {
+                lappend wrong "$name $drawn of [dict get $device nf]"
+            }
+        }
+        set wrong
+    } -result {}
+
+    test slice-stack-channel-$cell "$cell leaves a Metal2 channel of 0.62 um" -body {
+        expr {[free_m2 $plan] >= 0.62}
+    } -result 1
+
+    test slice-stack-tracks-$cell "$cell's tracks pass the template checks" -body {
+        set wrong {}
+        set tracks [steps_like $plan {pin * m3 *}]
+        foreach step $tracks {
+            lassign $step - net - x0 y0 x1 y1
+            if {[catch {mcml::slice::check_track $net $x0 $x1 [expr {($y0 + $y1) / 2.0}] $width} message]} {
+                lappend wrong $message
+            }
+        }
+        list [lsort [lmap step $tracks {lindex $step 1}]] $wrong
+    } -result {{SLEEPB VRFN VRFP} {}}
+}
+
+test slice-stack-1 {the committed cells are 31 and 40 sites wide} -body {
+    lmap cell {mcml_and2_1 mcml_xor2_1} {dict get $stack_plans $cell width}
+} -result {14.88 19.20}
+
+test slice-stack-2 {the channel scan agrees with the plan's own} -body {
+    set plan [dict get $stack_plans mcml_and2_1]
+    lassign [mcml::slice::m2_channel [dict get $plan steps] [dict get $plan width]] x0 x1
+    format %.3f [expr {$x1 - $x0}]
+} -result [free_m2 [dict get $stack_plans mcml_and2_1]]
+
+test slice-stack-3 {the channel skips the cell edges} -body {
+    mcml::slice::m2_channel {{paint m2 1.0 0 1.2 1} {via via1 2.0 0.5} {stack 3.0 1.0 2.1} {paint m1 1.2 0 1.9 1}} 5.0
+} -result {2.1 2.81}
+
+test slice-stack-4 {a function without a network is refused} -body {
+    mcml::slice::stack_plan [dict replace [dict get $stack_cases mcml_and2_1] function mux2]
+} -returnCodes error -result {two-level cell function 'mux2' has no network; the generator builds and2, xor2}
+
+test slice-stack-5 {an odd finger count is refused} -body {
+    mcml::slice::stack_plan [dict replace [dict get $stack_cases mcml_xor2_1] lower {w 0.5 l 0.13 nf 3}]
+} -returnCodes error -result {lower pair finger count 3 is not an even number of at least 2}
+
+test slice-stack-6 {pair fingers too narrow for two Metal2 lanes are refused} -body {
+    mcml::slice::stack_plan [dict replace [dict get $stack_cases mcml_and2_1] upper {w 0.4 l 0.13 nf 4}]
+} -returnCodes error -match glob -result {two-level layout needs upper fingers of at least 0.5 um, not 0.4,*}
+
+test slice-stack-7 {fingers whose gate contacts crowd those above are refused} -body {
+    mcml::slice::stack_plan [dict replace [dict get $stack_cases mcml_and2_1] g2 {w 0.7 l 0.13}]
+} -returnCodes error -match glob -result {two-level layout needs G2 fingers of at most 0.67 um, not 0.7,*}
+
+test slice-stack-8 {an XOR2 with two upper fingers is refused} -body {
+    mcml::slice::stack_plan [dict replace [dict get $stack_cases mcml_xor2_1] upper {w 0.5 l 0.13 nf 2}]
+} -returnCodes error -match glob -result {two-level layout of xor2 needs at least 4 upper fingers, not 2,*}
+
+test slice-stack-9 {the small case splits its chains and stays narrower} -body {
+    set small [dict get $stack_plans stack_small]
+    list [expr {[dict get $small width] < [dict get $stack_plans mcml_and2_1 width]}] \
+        [llength [steps_like $small {device *}]]
+} -result {1 16}
+
 # Read layout sources
 
 test slice-source-1 {committed source declares its cell} -body {
@@ -508,13 +643,13 @@ test lef-2 {an obstruction of poly alone goes whole} -body {
 
 test lef-3 {the committed LEFs are in the kit's form} -body {
     set found {}
-    foreach cell {mcml_buf_1 mcml_bias_1} {
+    foreach cell {mcml_buf_1 mcml_and2_1 mcml_xor2_1 mcml_bias_1} {
         set channel [open [file join $root lef $cell.lef] r]
         set text [read $channel]
         close $channel
         lappend found [regexp {NOWIREEXTENSIONATPIN|GatPoly} $text] [regexp -all {SHAPE ABUTMENT} $text]
     }
     set found
-} -result {0 2 0 2}
+} -result {0 2 0 2 0 2 0 2}
 
 cleanupTests

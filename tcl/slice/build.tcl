@@ -11,8 +11,14 @@ proc build_cell {cell build} {
 
     # Plan and draw the slice
     set params [mcml::slice::read_source [file join cells $cell $cell.tcl]]
-    if {[dict exists $params function] && [dict get $params function] eq "bias"} {
+    set function ""
+    if {[dict exists $params function]} {
+        set function [dict get $params function]
+    }
+    if {$function eq "bias"} {
         set plan [mcml::slice::bias_plan $params]
+    } elseif {$function in [mcml::slice::stack_functions]} {
+        set plan [mcml::slice::stack_plan $params]
     } else {
         set plan [mcml::slice::gated_plan $params]
     }
