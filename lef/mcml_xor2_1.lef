@@ -68,7 +68,7 @@ MACRO mcml_xor2_1
     ANTENNADIFFAREA 1.032000 ;
     PORT
       LAYER Metal2 ;
-        RECT 4.700 0.235 4.900 2.845 ;
+        RECT 4.700 0.895 4.900 3.555 ;
     END
   END Y_N
   PIN A
@@ -124,8 +124,8 @@ MACRO mcml_xor2_1
         RECT 6.570 1.510 6.870 1.560 ;
         RECT 10.000 1.510 10.300 1.560 ;
         RECT 13.290 1.510 13.590 1.560 ;
-        RECT 15.330 1.510 15.630 1.560 ;
-        RECT 17.370 1.510 17.670 1.560 ;
+        RECT 15.840 1.510 16.140 1.560 ;
+        RECT 16.860 1.510 17.160 1.560 ;
         RECT 1.885 1.350 3.675 1.510 ;
         RECT 3.925 1.350 5.715 1.510 ;
         RECT 5.965 1.350 7.755 1.510 ;
@@ -138,8 +138,8 @@ MACRO mcml_xor2_1
         RECT 6.570 1.340 6.870 1.350 ;
         RECT 10.000 1.340 10.300 1.350 ;
         RECT 13.290 1.340 13.590 1.350 ;
-        RECT 15.330 1.340 15.630 1.350 ;
-        RECT 17.370 1.340 17.670 1.350 ;
+        RECT 15.840 1.340 16.140 1.350 ;
+        RECT 16.860 1.340 17.160 1.350 ;
         RECT 0.180 0.780 0.760 1.140 ;
         RECT 1.010 0.780 1.450 1.140 ;
         RECT 1.630 0.600 1.890 1.140 ;
@@ -179,8 +179,9 @@ MACRO mcml_xor2_1
         RECT 0.225 0.810 0.425 3.090 ;
         RECT 0.695 1.860 1.075 2.250 ;
         RECT 9.960 1.110 10.340 1.600 ;
-        RECT 15.380 1.305 15.580 2.665 ;
-        RECT 17.380 1.305 17.660 1.825 ;
+        RECT 15.890 1.305 16.090 2.665 ;
+        RECT 16.870 1.305 17.150 1.825 ;
+        RECT 17.420 1.095 17.620 3.555 ;
         RECT 2.125 0.895 2.780 1.095 ;
         RECT 2.980 0.895 3.435 1.095 ;
         RECT 4.165 0.895 4.700 1.095 ;
@@ -191,12 +192,11 @@ MACRO mcml_xor2_1
         RECT 16.865 0.895 18.175 1.095 ;
         RECT 9.125 0.485 11.175 0.685 ;
         RECT 15.380 0.645 15.580 0.895 ;
-        RECT 17.420 0.235 17.620 0.895 ;
       LAYER Metal3 ;
-        RECT 5.135 2.420 15.625 2.620 ;
-        RECT 2.255 1.580 17.665 1.780 ;
+        RECT 4.655 3.310 17.665 3.510 ;
+        RECT 5.135 2.420 16.135 2.620 ;
+        RECT 2.255 1.580 17.155 1.780 ;
         RECT 2.735 0.690 15.625 0.890 ;
-        RECT 4.655 0.280 17.665 0.480 ;
   END
 END mcml_xor2_1
 END LIBRARY

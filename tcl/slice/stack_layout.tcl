@@ -4,7 +4,7 @@ namespace eval mcml::slice {
     # Heights of the wiring lanes, in um: Metal2 under the NMOS fingers
     # and over their columns, and Metal3 below, between and above the tracks
     variable stack_lanes [dict create under 0.585 over 0.995 \
-        bottom 0.38 lower 0.79 middle 1.68 upper 2.52]
+        lower 0.79 middle 1.68 upper 2.52 top 3.41]
 
     # Chain and first column of each group of fingers in the plan
     variable stack_groups {}
@@ -324,8 +324,8 @@ proc mcml::slice::stack_control {params} {
 # pair follows Y, and MID crosses it under the fingers to the B pair.
 # The tail comes last and shares a CS column with the B pair where their
 # fingers are equally wide. The result maps each signal pin to its x and
-# the lowest and highest y that the pin's Metal2 must reach, the highest
-# left empty for an output, whose load sets it.
+# the lowest and highest y that the pin's Metal2 must reach. An output's
+# highest may be left empty, and its load's via reaches at least that high.
 proc mcml::slice::stack_and2 {x control nu nl nt} {
     set last [stack_place $x [list \
         upper [concat [stack_fingers MA $nu MID Y_N] [stack_fingers MAN $nu MID Y]] \
@@ -393,7 +393,9 @@ proc mcml::slice::stack_and2 {x control nu nl nt} {
 # tail stands between the two. The left half holds both outputs' pins
 # and loads, with the channel over the middle column of its upper pairs,
 # and each output and input crosses to the right half on its own Metal3
-# lane. The result is as for stack_and2.
+# lane. Y runs under the VRFN track and Y_N over the VRFP track, each
+# 0.27 um from it, so that the two see alike neighbours and not each
+# other. The result is as for stack_and2.
 proc mcml::slice::stack_xor2 {x control nu nl nt} {
     set last [stack_place $x [list \
         upper [concat [stack_fingers MA1 $nu MIDB Y] [stack_fingers MAN1 $nu MIDB Y_N]] \
@@ -448,23 +450,28 @@ proc mcml::slice::stack_xor2 {x control nu nl nt} {
     stack_tail $nt
 
     # Cross the outputs to the right half
-    set top [expr {[stack_lane over] + 0.1}]
-    foreach {net lane first} [list Y lower 0 Y_N bottom $nu] {
+    set strap [stack_lane over]
+    foreach {net lane first} [list Y lower 0 Y_N top $nu] {
         set y [stack_lane $lane]
+        set low [expr {min($y - 0.145, $strap - 0.1)}]
+        set high [expr {max($y + 0.145, $strap + 0.1)}]
         set x0 [dict get $pins $net]
         set x1 [group_col upper_n [expr {$first + $nu / 2}]]
         emit via via2 $x0 $y
         emit via via2 $x1 $y
-        emit_m2 [expr {$x1 - 0.1}] [expr {$y - 0.145}] [expr {$x1 + 0.1}] $top
+        emit_m2 [expr {$x1 - 0.1}] $low [expr {$x1 + 0.1}] $high
         emit paint m3 [expr {$x0 - 0.145}] [expr {$y - 0.1}] [expr {$x1 + 0.145}] [expr {$y + 0.1}]
-        dict set reach $net [list [expr {$y - 0.145}] ""]
+        dict set reach $net [list $low $high]
     }
 
     # Cross the inputs to the right half
-    foreach {net lane first} [list A middle $nu A_N upper 0] {
+    #
+    # Each input rises at the inner end of its pair, which shortens the
+    # longer lane of A and keeps A clear of the Y_N riser.
+    foreach {net lane first col} [list A middle $nu [expr {$nu + 1}] A_N upper 0 [expr {$nu - 1}]] {
         set y [stack_lane $lane]
         set x0 [dict get $pins $net]
-        set x1 [group_col upper_n [expr {$first + $nu / 2}]]
+        set x1 [group_col upper_n $col]
         emit via via2 $x0 $y
         stack_rise $x1 [stack_gate upper_n $first [expr {$first + $nu - 1}] $x1] $y
         emit paint m3 [expr {$x0 - 0.145}] [expr {$y - 0.1}] [expr {$x1 + 0.145}] [expr {$y + 0.1}]
@@ -642,8 +649,9 @@ proc mcml::slice::stack_try {params shift} {
     foreach net {Y Y_N} {
         set x [dict get $pins $net]
         emit via via1 $x $viaP
-        set low [lindex [dict get $network reach $net] 0]
-        emit pin $net m2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] [expr {$viaP + 0.145}] output
+        lassign [dict get $network reach $net] low high
+        set high [expr {$high eq "" ? $viaP + 0.145 : max($high, $viaP + 0.145)}]
+        emit pin $net m2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high output
     }
     foreach net {A A_N B B_N} {
         set x [dict get $pins $net]
