@@ -525,9 +525,9 @@ dict for {cell plan} $stack_plans {
     } -result {{SLEEPB VRFN VRFP} {}}
 }
 
-test slice-stack-1 {the committed cells are 31 and 40 sites wide} -body {
+test slice-stack-1 {the committed cells are 36 and 40 sites wide} -body {
     lmap cell {mcml_and2_1 mcml_xor2_1} {dict get $stack_plans $cell width}
-} -result {14.88 19.20}
+} -result {17.28 19.20}
 
 test slice-stack-2 {the channel scan agrees with the plan's own} -body {
     set plan [dict get $stack_plans mcml_and2_1]
@@ -563,7 +563,7 @@ test slice-stack-9 {the small case splits its chains and stays narrower} -body {
     set small [dict get $stack_plans stack_small]
     list [expr {[dict get $small width] < [dict get $stack_plans mcml_and2_1 width]}] \
         [llength [steps_like $small {device *}]]
-} -result {1 16}
+} -result {1 18}
 
 # Read layout sources
 

@@ -320,16 +320,20 @@ proc mcml::slice::stack_control {params} {
 # Place and join the switching network of AND2
 #
 # The upper pairs share MID, with Y_N on the left and Y on the right,
-# and the channel stays free over the MID column between them. The B_N
-# pair follows Y, and MID crosses it under the fingers to the B pair.
-# The tail comes last and shares a CS column with the B pair where their
-# fingers are equally wide. The result maps each signal pin to its x and
-# the lowest and highest y that the pin's Metal2 must reach. An output's
-# highest may be left empty, and its load's via reaches at least that high.
+# and the channel stays free over the MID column between them. The
+# device held on (MD) follows Y and shares MIDN with the B_N pair, and
+# MID crosses both under the fingers to the B pair. The tail comes last
+# and shares a CS column with the B pair where their fingers are equally
+# wide. MD's gates rise on Metal1 to the VDD rail, clear of the loads,
+# which stand over the upper pairs. The result maps each signal pin to
+# its x and the lowest and highest y that the pin's Metal2 must reach.
+# An output's highest may be left empty, and its load's via reaches at
+# least that high.
 proc mcml::slice::stack_and2 {x control nu nl nt} {
     set last [stack_place $x [list \
         upper [concat [stack_fingers MA $nu MID Y_N] [stack_fingers MAN $nu MID Y]] \
-        lower_n [stack_fingers MBN $nl Y CS] \
+        held [stack_fingers MD $nu MIDN Y] \
+        lower_n [stack_fingers MBN $nl MIDN CS] \
         lower [stack_fingers MB $nl CS MID] \
         tail [stack_fingers TAIL $nt CS VSS]]]
 
@@ -338,16 +342,16 @@ proc mcml::slice::stack_and2 {x control nu nl nt} {
     set limit [expr {$middle - 0.41}]
     set pins [stack_left_pins $control A Y_N $nu $limit]
     set taken [dict values $pins]
+    lassign [gate_ends held 0 0] held_start
     set drains [concat [lmap p [group_points upper [expr {$nu + 1}] [expr {2 * $nu - 1}]] {group_col {*}$p}] \
-        [lmap p [group_points lower_n 0 $nl] {group_col {*}$p}]]
-    dict set pins Y [grid_pick Y [expr {$middle + 0.41}] [group_col lower_n $nl] \
+        [lmap p [group_points held 1 [expr {$nu - 1}]] {group_col {*}$p}]]
+    dict set pins Y [grid_pick Y [expr {$middle + 0.41}] [group_col upper [expr {2 * $nu}]] \
         [expr {[tcl::mathop::+ {*}$drains] / [llength $drains]}] $taken]
     lappend taken [dict get $pins Y]
-    lassign [gate_ends upper $nu [expr {2 * $nu - 1}]] - end
-    set next [lindex [gate_ends lower_n 0 0] 0]
-    dict set pins A_N [grid_pick A_N [expr {$middle + 0.41}] [expr {$next - 0.33}] \
+    dict set pins A_N [grid_pick A_N [expr {$middle + 0.41}] [expr {$held_start - 0.33}] \
         [group_col upper [expr {$nu + $nu / 2}]] $taken]
     lappend taken [dict get $pins A_N]
+    lassign [gate_ends held [expr {$nu - 1}] [expr {$nu - 1}]] - end
     lassign [gate_ends lower 0 0] next
     dict set pins B_N [grid_pick B_N [expr {$end + 0.33}] [expr {$next - 0.33}] \
         [group_col lower_n [expr {$nl / 2}]] $taken]
@@ -357,19 +361,21 @@ proc mcml::slice::stack_and2 {x control nu nl nt} {
     dict set pins B [grid_pick B [expr {$end + 0.33}] [expr {$next - 0.33}] \
         [group_col lower [expr {$nl / 2}]] $taken]
 
-    # Join MID across the B_N pair
+    # Join MID across MD and the B_N pair
     stack_bar [group_points upper 0 [expr {2 * $nu}]]
     stack_bar [group_points lower 1 [expr {$nl - 1}]]
     stack_strap under [list [list upper [expr {2 * $nu}]] {lower 1}]
 
+    # Join MIDN under MD and the B_N pair
+    stack_bar [concat [group_points held 0 $nu] [group_points lower_n 0 $nl]]
+
     # Join CS to the tail
-    stack_bar [concat [group_points lower_n 1 [expr {$nl - 1}]] {{lower 0}}]
-    stack_strap over [concat [group_points lower 0 $nl] {{tail 0}}]
+    stack_strap over [concat [group_points lower_n 1 [expr {$nl - 1}]] [group_points lower 0 $nl] {{tail 0}}]
 
     # Strap the output drains
     stack_strap over [group_points upper 1 [expr {$nu - 1}]] [list [dict get $pins Y_N]]
     stack_strap over [concat [group_points upper [expr {$nu + 1}] [expr {2 * $nu - 1}]] \
-        [group_points lower_n 0 $nl]] [list [dict get $pins Y]]
+        [group_points held 1 [expr {$nu - 1}]]] [list [dict get $pins Y]]
 
     # Bring the gates to their pins
     set reach {}
@@ -380,11 +386,17 @@ proc mcml::slice::stack_and2 {x control nu nl nt} {
     }
     stack_tail $nt
 
+    # Hold MD on from the VDD rail
+    stack_gate held 0 [expr {$nu - 1}]
+    set riser [group_gate held [expr {$nu / 2}]]
+    set y [group_pad held]
+    emit paint m1 [expr {$riser - 0.08}] [expr {$y - 0.08}] [expr {$riser + 0.08}] [lindex [const vdd_rail] 0]
+
     # Start each output at its strap
     foreach net {Y Y_N} {
         dict set reach $net [list [expr {[stack_lane over] - 0.1}] ""]
     }
-    return [dict create pins $pins reach $reach right $last]
+    return [dict create pins $pins reach $reach right $last held $riser]
 }
 
 # Place and join the switching network of XOR2
@@ -633,6 +645,12 @@ proc mcml::slice::stack_try {params shift} {
     set y [chain_pad P1]
     set end [expr {[tcl::mathfunc::max {*}$loads] + [gate_half [dict get $unit load_l]]}]
     emit paint m1 [expr {$xGd + 0.13}] [expr {$y - 0.08}] $end [expr {$y + 0.08}]
+    if {[dict exists $network held]} {
+        set reach [expr {max($end, [lindex [chain_ends P2] 1] + 0.15)}]
+        if {[dict get $network held] - 0.08 < $reach + 0.18 - 1e-6} {
+            error "two-level layout puts the load of Y within Metal1 spacing of MD's riser to VDD"
+        }
+    }
 
     # Size the cell on the site grid
     #

@@ -54,7 +54,7 @@ The areas are the figures `CELL.area_um2` of `signoff run signoff/mcml.toml` in 
 
 Inputs must always be driven as a complementary pair. The Metal3 tracks end 0.105 µm inside each cell edge, so two abutted slices of different sleep groups never short their bias or sleep nets. The block that tiles slices joins the pieces of one group with Metal3 straps on the same tracks.
 
-The outputs of a sleeping cell both fall towards VSS and carry no valid level. A sleeping group may therefore drive only cells of its own group, and an MCML-to-CMOS converter must be in the same sleep group, on the same SLEEPB, as the cell that drives it.
+The outputs of a sleeping cell carry no valid level. While its inputs stay at MCML levels both outputs fall towards VSS, which the Liberty functions and Verilog models show as 0. When its drivers sleep too, the pairs turn off and the outputs stay near their last levels, or a little below VSS where the falling inputs couple into them. Treat the outputs of a sleeping group as undefined, and base every rule for sleep and wake-up on SLEEPB, never on those levels. A sleeping group may therefore drive only cells of its own group, and an MCML-to-CMOS converter must be in the same sleep group, on the same SLEEPB, as the cell that drives it.
 
 ## Views
 
