@@ -173,6 +173,39 @@ test edge-ramp {a straight ramp gives its own delay and slew} -body {
     list [dict get $edge delay] [format %.3f [dict get $edge slew]]
 } -result {1.0 0.600}
 
+test edge-settled-below {settled levels inside an overshoot move the thresholds} -body {
+    set edge [mcml::char::edge [wave {0 1 2 3 11} {0 0 0 1.2 1}] v(y) 1.5 0 11 0.2 0.5 0.8 {0 1}]
+    list [dict get $edge to] [format %.4f [dict get $edge delay]] [format %.4f [dict get $edge slew]]
+} -result {1 0.9167 0.5000}
+
+test edge-settled-reversed {levels given high to low make a fall} -body {
+    set edge [mcml::char::edge [wave {0 1 2 3 11} {1 1 1 0 0}] v(y) 1.5 0 11 0.2 0.5 0.8 {1 0}]
+    list [dict get $edge direction] [format %.3f [dict get $edge slew]]
+} -result {fall 0.600}
+
+test edge-settled-garbled {a level that is not a number fails} -body {
+    mcml::char::edge [wave {0 1 2 3 11} {0 0 0 1 1}] v(y) 1.5 0 11 0.2 0.5 0.8 {0 abc}
+} -returnCodes error -result {v(y) has the level 'abc', which is not a number}
+
+test edge-settled-one {one level alone fails} -body {
+    mcml::char::edge [wave {0 1 2 3 11} {0 0 0 1 1}] v(y) 1.5 0 11 0.2 0.5 0.8 {1}
+} -returnCodes error -result {v(y) needs two levels, not '1'}
+
+test levels-read {the settled levels of every output are read} -body {
+    set spec [dict create outputs {Y {A} Y_N {!A}}]
+    mcml::char::settled_levels [mcml::char::values "level0_y = 0.8\nlevel1_y = 1.2\nlevel0_y_n = 1.2\nlevel1_y_n = 0.8\n"] $spec
+} -result {Y {0.8 1.2} Y_N {1.2 0.8}}
+
+test levels-missing {a missing settled level fails} -body {
+    set spec [dict create outputs {Y {A} Y_N {!A}}]
+    mcml::char::settled_levels [mcml::char::values "level0_y = 0.8\nlevel1_y = 1.2\nlevel0_y_n = 1.2\n"] $spec
+} -returnCodes error -result {ngspice printed no single settled level level1_y_n}
+
+test levels-twice {a level printed twice fails} -body {
+    set spec [dict create outputs {Y {A}}]
+    mcml::char::settled_levels [mcml::char::values "level0_y = 0.8\nlevel0_y = 0.7\nlevel1_y = 1.2\n"] $spec
+} -returnCodes error -result {ngspice printed no single settled level level0_y}
+
 test edge-still {an output that does not move fails} -body {
     mcml::char::edge [wave {0 1 2} {1 1 1}] v(y) 0.5 0 2
 } -returnCodes error -match glob -result {*does not move*}

@@ -8,7 +8,7 @@ namespace eval mcml::char {
     variable window_s_per_f 1.5e5
 
     # Largest time step of a transient, in s
-    variable step_s 10e-12
+    variable step_s 20e-12
 
     # Frequency of the bias pins' admittance, in Hz
     variable probe_hz 1e8
@@ -119,7 +119,10 @@ proc mcml::char::deck_head {title corner netlist cell} {
 # The related input rises at the first edge and falls at the second.
 # Its twin moves the other way, side inputs stay put and every output
 # carries the same load. Each grid point is one transient, written out
-# by wrdata as point_I_J.txt.
+# by wrdata as point_I_J.txt. Two operating points first print every
+# output's settled level with the related input low and high, because
+# an output can pass its final level and creep back for nanoseconds
+# after the window of its edge has closed.
 proc mcml::char::arc_deck {corner netlist cell spec arc slews loads} {
     variable first_edge_s
     variable window_s
@@ -129,7 +132,7 @@ proc mcml::char::arc_deck {corner netlist cell spec arc slews loads} {
     set longest [expr {[tcl::mathfunc::max {*}$slews] / 0.6}]
     set t_a $first_edge_s
     set lines [deck_head "arc $related of $cell" $corner $netlist $cell]
-    lappend lines ".param slew=[lindex $slews 0] cload=[lindex $loads 0] tb=1e-9"
+    lappend lines ".param slew=[lindex $slews 0] cload=[lindex $loads 0] tb=1e-9 up=0"
     lappend lines ".param ramp={slew/0.6}"
 
     # Drive the related input and its twin
@@ -142,7 +145,7 @@ proc mcml::char::arc_deck {corner netlist cell spec arc slews loads} {
         if {$sense eq "down"} {
             lassign [list $high $low] low high
         }
-        lappend lines "[source_name $pin] $pin 0 pwl(0 {$low} $t_a {$low} {$t_a+ramp} {$high} {tb} {$high} {tb+ramp} {$low})"
+        lappend lines "[source_name $pin] $pin 0 dc {($low) + (($high) - ($low)) * up} pwl(0 {$low} $t_a {$low} {$t_a+ramp} {$high} {tb} {$high} {tb+ramp} {$low})"
     }
 
     # Hold the side inputs
@@ -173,6 +176,15 @@ proc mcml::char::arc_deck {corner netlist cell spec arc slews loads} {
         lappend saved "i([source_name $pin])"
     }
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9"
+
+    # Print the settled levels with the related input low and high
+    foreach up {0 1} {
+        lappend lines "alterparam up=$up" "reset" "op"
+        dict for {output function} [dict get $spec outputs] {
+            lappend lines "echo \"level${up}_$output = \$&v($output)\""
+        }
+    }
+    lappend lines "alterparam up=0"
     set edges [dict create]
     for {set i 0} {$i < [llength $slews]} {incr i} {
         for {set j 0} {$j < [llength $loads]} {incr j} {

@@ -159,11 +159,23 @@ proc mcml::char::excess_integral {wave name start stop} {
 #
 # The input crosses its middle threshold at reference. The output's own
 # swing runs from its value at start, before the input moves, to its
-# value at stop, when it has settled. Delay is taken at the middle of
-# that swing and the slew between the lower and upper thresholds.
-proc mcml::char::edge {wave output reference start stop {lower 0.2} {middle 0.5} {upper 0.8}} {
-    set v0 [value_at $wave $output $start]
-    set v1 [value_at $wave $output $stop]
+# value at stop, when it has settled, or between the two given levels.
+# Delay is taken at the middle of that swing and the slew between the
+# lower and upper thresholds.
+proc mcml::char::edge {wave output reference start stop {lower 0.2} {middle 0.5} {upper 0.8} {ends {}}} {
+    if {[llength $ends] == 0} {
+        set v0 [value_at $wave $output $start]
+        set v1 [value_at $wave $output $stop]
+    } elseif {[llength $ends] == 2} {
+        lassign $ends v0 v1
+        foreach value $ends {
+            if {![string is double -strict $value] || $value != $value} {
+                error "$output has the level '$value', which is not a number"
+            }
+        }
+    } else {
+        error "$output needs two levels, not '$ends'"
+    }
     set swing [expr {$v1 - $v0}]
     if {abs($swing) < 1e-3} {
         error "$output does not move between [format %.4g $start] and [format %.4g $stop] s"

@@ -11,6 +11,7 @@ proc mcml::char::run_arc {folder corner netlist cell spec arc slews loads} {
     set vdd [dict get [corner $corner] vdd]
     set related [dict get $arc related]
     set printed [values $text]
+    set levels [settled_levels $printed $spec]
     set points [dict create]
     for {set i 0} {$i < [llength $slews]} {incr i} {
         for {set j 0} {$j < [llength $loads]} {incr j} {
@@ -20,21 +21,46 @@ proc mcml::char::run_arc {folder corner netlist cell spec arc slews loads} {
             set wave [read_wave [file join $folder point_${i}_$j.txt]]
             set ramp [expr {[lindex $slews $i] / 0.6}]
             lassign [dict get $deck edges "$i $j"] t_a t_b stop
-            set found [measure_point $wave $spec $arc $vdd $ramp $t_a $t_b $stop]
+            set found [measure_point $wave $spec $arc $vdd $ramp $t_a $t_b $stop $levels]
             dict set points "$i $j" $found
         }
     }
     return $points
 }
 
+# Return each output's settled levels with the related input low and high
+#
+# The result maps each output to its two levels, as the arc's deck
+# printed them before its transients.
+proc mcml::char::settled_levels {printed spec} {
+    set levels [dict create]
+    dict for {output function} [dict get $spec outputs] {
+        foreach up {0 1} {
+            set key [string tolower level${up}_$output]
+            if {![dict exists $printed $key] || [llength [dict get $printed $key]] != 1} {
+                error "ngspice printed no single settled level $key"
+            }
+            dict lappend levels $output [dict get $printed $key]
+        }
+    }
+    return $levels
+}
+
 # Measure the two edges of one grid point
-proc mcml::char::measure_point {wave spec arc vdd ramp t_a t_b stop} {
+#
+# Each edge runs between the settled levels of its output, from the
+# level before the related input moves to the level after it.
+proc mcml::char::measure_point {wave spec arc vdd ramp t_a t_b stop levels} {
     set found [dict create]
     set windows [list rise $t_a $t_b fall $t_b $stop]
     foreach {input start end} $windows {
         set reference [expr {$start + $ramp / 2.0}]
         foreach {output sense} [dict get $arc outputs] {
-            set edge [edge $wave "v($output)" $reference $start $end]
+            set ends [dict get $levels $output]
+            if {$input eq "fall"} {
+                set ends [lreverse $ends]
+            }
+            set edge [edge $wave "v($output)" $reference $start $end 0.2 0.5 0.8 $ends]
             set expected [expr {($input eq "rise") == ($sense eq "positive_unate") ? "rise" : "fall"}]
             if {[dict get $edge direction] ne $expected} {
                 error "$output makes a [dict get $edge direction] where its function gives a $expected"
