@@ -160,3 +160,58 @@ A fault hunt against the plan's requirements covered the schematic of ``mcml_bia
      - low
      - The LEF is rewritten after Magic writes it (``tcl/slice/lef.tcl``), with the rails' shape added and the statement and the poly obstruction dropped. The output straps are still obstructions that touch their pins.
      - ``tests/slice.test`` (``lef-*``), and ``review:3.7`` for the straps
+
+Review of the two-level slice
+-----------------------------
+
+A fault hunt against the plan's requirements covered the circuit of ``mcml_and2_1`` and ``mcml_xor2_1`` (their levels, how they join the bias and sleep nets, their timing and their loading) before their layouts existed. The failing cases below come from its schematic-level ngspice runs with VRFN and VRFP from the extracted ``mcml_bias_1``, or from an ideal copy of its replica where a case says so. The AND2 then had its B_N device straight on Y. Each case names the fix made, and the run or test that covers it, or the pending key that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, or pending key
+   * - 4.1
+     - Device mismatch in the cell alone (the replica ideal and without mismatch) gives a swing sigma of about 50 mV. At tt 8 of 20 AND2 samples fall below 0.35 V and 2 rise above 0.50 V, and even the buffer goes over 0.50 V in 6 of 20. At ss 7 of 30 AND2 samples pass 0.50 V. The loads at the edge of saturation turn a few per cent of current mismatch into 10 to 15 % of swing.
+     - high
+     - A unit sized for mismatch (larger load and tail gate areas, the load kept linear at ss), chosen by the loop's library stage, and a mismatch row for every cell's swing. Not made yet.
+     - ``review:4.1``
+   * - 4.2
+     - With the B_N device straight on Y, the AND2's common source steps by 70 mV with every B edge. 64 AND2 cells switching B together on the group's bias nets move VRFP by 21.7 mV at tt, and a quiet buffer of the group needs 2.7 ns to come back within 5 mV.
+     - medium
+     - The AND2's B_N current now passes an upper device held on (``MD``, gate on VDD), so every vector has two levels, as the replica has, and the common source no longer depends on B. A bias-bench case with a full group of the worst cell switching together, with a limit on VRFP's movement, is not written yet.
+     - ``review:4.2``
+   * - 4.3
+     - The B arcs are slower than the A arcs (166.6 ps against 120.6 ps for the AND2 at tt), so a bench that toggles only A, as the buffer's does, reports a delay 28 % low and a toggle rate up to 26 % high.
+     - medium
+     - The benches time every edge of A and of B with the other input sensitising, start from the DC operating point and report the slowest edge and the lowest toggle rate. The Liberty files hold separate A and B arcs.
+     - ``benches/and2.sp``, ``benches/xor2.sp`` and the arcs check
+   * - 4.4
+     - With the B_N device straight on Y, Y glitches by 171 mV when B rises with A low, and by 209 mV when A falls as B rises, because MID must discharge before the upper pair takes the current.
+     - low
+     - The held-on device of case 4.2 gives the B_N branch the same delay, and in the review's check of that fix the glitches fall to 59 and 101 mV at tt. A case of an AND2 driving the MCML-to-CMOS converter is not written, because the converter is not built.
+     - ``review:4.4``
+   * - 4.5
+     - At ss the tail runs in its linear region in the two-level state (VDS 0.30 V against VDSAT 0.31 V) and the loads saturate at the low level in three of the AND2's four vectors, so Y has two low levels 57 mV apart.
+     - medium
+     - The held-on device of case 4.2 puts every vector on the same stack, so the low levels agree. A unit with more headroom at ss (a wider tail and a load kept linear) is the loop's to choose. Not made yet.
+     - ``review:4.5``
+   * - 4.6
+     - The AND2's Y carries twice the pair drains of Y_N, and falls 23 % slower at tt.
+     - low
+     - Y and Y_N keep their own delay and slew tables in Liberty, and the bench and the datasheet take the slower output. The held-on device adds its drains to Y as well.
+     - the Liberty files and ``benches/and2.sp``
+   * - 4.7
+     - An input's charge depends on the other input's state by up to 1.6 times (2.5 fF for A with B low against 4.1 fF with B high at tt).
+     - low
+     - The characteriser takes each pin's capacitance from the arcs in which the other input sensitises the cell, which is the heavier state, and the benches load each output in that state.
+     - the Liberty files, ``benches/and2.sp`` and ``benches/xor2.sp``
+   * - 4.8
+     - When a cell and its drivers sleep together, the pairs turn off and the outputs stay near their last levels (0.93 V and −0.16 V for the AND2 at tt after 200 ns), not near VSS as the plan says.
+     - low
+     - The README calls the outputs of a sleeping group undefined and bases every sleep rule on SLEEPB. The models keep ``Y = f & SLEEPB``, which holds while the inputs stay at MCML levels.
+     - README, section on pins
