@@ -237,7 +237,7 @@ if $bias_steady > 0
   echo "delay_ps = $&delay_ps"
 end
 
-* Bisect each input's toggle rate between 0.5 and 32 GHz in eight steps
+* Bisect each input's toggle rate between 0.125 and 32 GHz in nine steps
 *
 * Each step runs three periods with edges of a twentieth of the period
 * and judges the last period, by which time the output has settled.
@@ -253,11 +253,11 @@ if $bias_steady > 0
     let swing_yn = abs($dc_yn[$&to] - $dc_yn[$&from])
     set swing_y = $&swing_y
     set swing_yn = $&swing_yn
-    set f_pass = 0.5
+    set f_pass = 0.125
     set f_fail = 32
     set passed = 0
     set failed = 0
-    repeat 8
+    repeat 9
       let f = sqrt($f_pass * $f_fail)
       let period = 1n / f
       let edge = period / 20

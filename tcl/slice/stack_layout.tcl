@@ -1,10 +1,11 @@
 # Two-level slice layout
 
 namespace eval mcml::slice {
-    # Heights of the wiring lanes, in um: Metal2 under the NMOS fingers
-    # and over their columns, and Metal3 below, between and above the tracks
+    # Heights of the wiring lanes, in um: Metal2 under the NMOS fingers,
+    # over their columns and high over the PMOS band, and Metal3 below,
+    # between and above the tracks
     variable stack_lanes [dict create under 0.585 over 0.995 \
-        lower 0.79 middle 1.68 upper 2.52 top 3.41]
+        lower 0.79 middle 1.68 upper 2.52 top 3.41 high 3.25]
 
     # Chain and first column of each group of fingers in the plan
     variable stack_groups {}
@@ -401,55 +402,79 @@ proc mcml::slice::stack_and2 {x control nu nl nt} {
 
 # Place and join the switching network of XOR2
 #
-# Each upper pair shares its common source with one lower pair, and the
-# tail stands between the two. The left half holds both outputs' pins
-# and loads, with the channel over the middle column of its upper pairs,
-# and each output and input crosses to the right half on its own Metal3
-# lane. Y runs under the VRFN track and Y_N over the VRFP track, each
-# 0.27 um from it, so that the two see alike neighbours and not each
-# other. The result is as for stack_and2.
+# The tail stands first, and each lower device shares its common source
+# with its upper pair: the B device and the pair on MIDB on the left,
+# then the pair on MIDBN and the B_N device. The upper pairs face each
+# other with their Y_N halves, so Y_N joins on one strap and Y crosses
+# that strap on Metal2 high over the PMOS band. A and A_N each cross one
+# upper half on Metal3 between the tracks, and the quiet common source
+# crosses to the B_N device on Metal3 under the VRFN track, so no output
+# runs beside a bias track. The result is as for stack_and2.
 proc mcml::slice::stack_xor2 {x control nu nl nt} {
     set last [stack_place $x [list \
-        upper [concat [stack_fingers MA1 $nu MIDB Y] [stack_fingers MAN1 $nu MIDB Y_N]] \
-        lower [stack_fingers MB $nl MIDB CS] \
         tail [stack_fingers TAIL $nt VSS CS] \
-        lower_n [stack_fingers MBN $nl MIDBN CS] \
-        upper_n [concat [stack_fingers MAN2 $nu MIDBN Y] [stack_fingers MA2 $nu MIDBN Y_N]]]]
+        lower [stack_fingers MB $nl MIDB CS] \
+        upper [concat [stack_fingers MA1 $nu MIDB Y] [stack_fingers MAN1 $nu MIDB Y_N]] \
+        upper_n [concat [stack_fingers MA2 $nu MIDBN Y_N] [stack_fingers MAN2 $nu MIDBN Y]] \
+        lower_n [stack_fingers MBN $nl MIDBN CS]]]
+    set hop_a [group_gate upper_n [expr {$nu - 1}]]
+    set hop_an [group_gate upper_n [expr {2 * $nu - 1}]]
+    set riser [group_col upper_n [expr {$nu + 1}]]
 
-    # Pick the pins beside the channel
-    set middle [group_col upper $nu]
-    set pins [stack_left_pins $control A Y $nu [expr {$middle - 0.41}]]
-    set taken [dict values $pins]
-    dict set pins Y_N [grid_pick Y_N [expr {$middle + 0.41}] [group_col upper [expr {2 * $nu - 1}]] \
-        [group_col upper [expr {$nu + $nu / 2}]] $taken]
-    lappend taken [dict get $pins Y_N]
-    lassign [gate_ends lower 0 0] next
-    dict set pins A_N [grid_pick A_N [expr {$middle + 0.41}] [expr {$next - 0.33}] \
-        [group_col upper [expr {$nu + $nu / 2}]] $taken]
-    lappend taken [dict get $pins A_N]
-    lassign [gate_ends upper [expr {2 * $nu - 1}] [expr {2 * $nu - 1}]] - end
-    lassign [gate_ends tail 0 0] next
-    dict set pins B [grid_pick B [expr {$end + 0.33}] [expr {$next - 0.33}] \
-        [group_col lower [expr {$nl / 2}]] $taken]
+    # Pick the pins over their devices
+    set drains [lmap p [group_points upper 1 [expr {$nu - 1}]] {group_col {*}$p}]
+    set pins [dict create]
+    dict set pins Y [grid_pick Y [group_col upper 0] [group_col upper $nu] \
+        [expr {[tcl::mathop::+ {*}$drains] / [llength $drains]}] {}]
+    dict set pins A [grid_pick A [expr {[group_col upper 0] - 0.2}] [group_col upper $nu] \
+        [group_col upper [expr {$nu / 2}]] [list [dict get $pins Y]]]
+    set drains [concat [lmap p [group_points upper [expr {$nu + 1}] [expr {2 * $nu - 1}]] {group_col {*}$p}] \
+        [lmap p [group_points upper_n 1 [expr {$nu - 1}]] {group_col {*}$p}]]
+    dict set pins Y_N [grid_pick Y_N [group_col upper [expr {$nu + 1}]] [expr {$hop_a - 0.45}] \
+        [expr {[tcl::mathop::+ {*}$drains] / [llength $drains]}] [dict values $pins]]
+    dict set pins A_N [grid_pick A_N [expr {[group_col upper $nu] + 0.2}] [group_col upper [expr {2 * $nu}]] \
+        [group_col upper [expr {$nu + $nu / 2}]] [dict values $pins]]
     lassign [gate_ends tail [expr {$nt - 1}] [expr {$nt - 1}]] - end
-    lassign [gate_ends upper_n 0 0] next
-    dict set pins B_N [grid_pick B_N [expr {$end + 0.33}] [expr {$next - 0.33}] \
-        [group_col lower_n [expr {$nl / 2}]] $taken]
+    dict set pins B [grid_pick B [expr {$end + 0.33}] [expr {[group_col lower 1] - 0.455}] \
+        [group_col lower 0] [dict values $pins]]
+    lassign [gate_ends upper_n [expr {2 * $nu - 1}] [expr {2 * $nu - 1}]] - end
+    dict set pins B_N [grid_pick B_N [expr {$end + 0.33}] [expr {[group_col lower_n $nl] + 0.3}] \
+        [group_col lower_n [expr {$nl / 2}]] [dict values $pins]]
 
-    # Join each common source
-    stack_bar [concat [group_points upper 0 [expr {2 * $nu}]] [group_points lower 0 $nl]]
-    stack_bar [concat [group_points lower_n 0 $nl] [group_points upper_n 0 [expr {2 * $nu}]]]
+    # Join each common source under its fingers
+    stack_bar [concat [group_points lower 0 $nl] [group_points upper 0 [expr {2 * $nu}]]]
+    stack_bar [concat [group_points upper_n 0 [expr {2 * $nu}]] [group_points lower_n 0 $nl]]
 
-    # Join CS to the tail
-    stack_strap over [concat [group_points lower 1 [expr {$nl - 1}]] {{tail 1}}]
-    stack_strap over [concat [list [list tail [expr {$nt - 1}]]] [group_points lower_n 1 [expr {$nl - 1}]]]
+    # Join CS from the tail to both lower devices
+    #
+    # Each lower device's CS columns join over its fingers, and the tail's
+    # under them. One Metal3 lane joins the three, so that the B pin can
+    # stand over the gap between the tail and the B device.
+    stack_strap over [group_points lower 1 [expr {$nl - 1}]]
+    stack_strap over [group_points lower_n 1 [expr {$nl - 1}]]
+    set far ""
+    foreach point [group_points lower_n 1 [expr {$nl - 1}]] {
+        set x [group_col {*}$point]
+        if {$far eq "" || abs($x - [dict get $pins B_N]) > abs($far - [dict get $pins B_N])} {
+            set far $x
+        }
+    }
+    set y [stack_lane lower]
+    set strap [stack_lane over]
+    set near [group_col tail 1]
+    emit_m2 [expr {$near - 0.1}] [expr {[stack_lane under] - 0.1}] [expr {$near + 0.1}] [expr {$y + 0.145}]
+    foreach x [list [group_col lower 1] $far] {
+        emit_m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$strap + 0.1}]
+    }
+    foreach x [list $near [group_col lower 1] $far] {
+        emit via via2 $x $y
+    }
+    emit paint m3 [expr {$near - 0.145}] [expr {$y - 0.1}] [expr {$far + 0.145}] [expr {$y + 0.1}]
 
     # Strap the output drains
-    set left [group_points upper 1 [expr {$nu - 1}]]
-    set right [group_points upper [expr {$nu + 1}] [expr {2 * $nu - 1}]]
-    stack_strap over $left [list [dict get $pins Y]]
-    stack_strap over $right [list [dict get $pins Y_N]]
-    stack_strap over [group_points upper_n 1 [expr {$nu - 1}]]
+    stack_strap over [group_points upper 1 [expr {$nu - 1}]] [list [dict get $pins Y]]
+    stack_strap over [concat [group_points upper [expr {$nu + 1}] [expr {2 * $nu - 1}]] \
+        [group_points upper_n 1 [expr {$nu - 1}]]] [list [dict get $pins Y_N]]
     stack_strap over [group_points upper_n [expr {$nu + 1}] [expr {2 * $nu - 1}]]
 
     # Bring the gates to their pins
@@ -461,34 +486,22 @@ proc mcml::slice::stack_xor2 {x control nu nl nt} {
     }
     stack_tail $nt
 
-    # Cross the outputs to the right half
-    set strap [stack_lane over]
-    foreach {net lane first} [list Y lower 0 Y_N top $nu] {
-        set y [stack_lane $lane]
-        set low [expr {min($y - 0.145, $strap - 0.1)}]
-        set high [expr {max($y + 0.145, $strap + 0.1)}]
-        set x0 [dict get $pins $net]
-        set x1 [group_col upper_n [expr {$first + $nu / 2}]]
-        emit via via2 $x0 $y
-        emit via via2 $x1 $y
-        emit_m2 [expr {$x1 - 0.1}] $low [expr {$x1 + 0.1}] $high
-        emit paint m3 [expr {$x0 - 0.145}] [expr {$y - 0.1}] [expr {$x1 + 0.145}] [expr {$y + 0.1}]
-        dict set reach $net [list $low $high]
-    }
+    # Cross Y over the Y_N strap high over the PMOS band
+    set high [stack_lane high]
+    emit_m2 [expr {$riser - 0.1}] [expr {$strap - 0.1}] [expr {$riser + 0.1}] [expr {$high + 0.1}]
+    wire_x $high [dict get $pins Y] $riser
+    dict set reach Y [list [expr {$strap - 0.1}] [expr {$high + 0.1}]]
+    dict set reach Y_N [list [expr {$strap - 0.1}] ""]
 
-    # Cross the inputs to the right half
-    #
-    # Each input rises at the inner end of its pair, which shortens the
-    # longer lane of A and keeps A clear of the Y_N riser.
-    foreach {net lane first col} [list A middle $nu [expr {$nu + 1}] A_N upper 0 [expr {$nu - 1}]] {
+    # Cross each input to its other half on Metal3
+    foreach {net lane first hop} [list A middle 0 $hop_a A_N upper $nu $hop_an] {
         set y [stack_lane $lane]
         set x0 [dict get $pins $net]
-        set x1 [group_col upper_n $col]
         emit via via2 $x0 $y
-        stack_rise $x1 [stack_gate upper_n $first [expr {$first + $nu - 1}] $x1] $y
-        emit paint m3 [expr {$x0 - 0.145}] [expr {$y - 0.1}] [expr {$x1 + 0.145}] [expr {$y + 0.1}]
-        lassign [dict get $reach $net] low high
-        dict set reach $net [list $low [expr {max($high, $y + 0.145)}]]
+        stack_rise $hop [stack_gate upper_n $first [expr {$first + $nu - 1}] $hop] $y
+        emit paint m3 [expr {$x0 - 0.145}] [expr {$y - 0.1}] [expr {$hop + 0.145}] [expr {$y + 0.1}]
+        lassign [dict get $reach $net] low top
+        dict set reach $net [list $low [expr {max($top, $y + 0.145)}]]
     }
     return [dict create pins $pins reach $reach right $last]
 }
