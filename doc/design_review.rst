@@ -179,7 +179,7 @@ A fault hunt against the plan's requirements covered the circuit of ``mcml_and2_
      - Device mismatch in the cell alone (the replica ideal and without mismatch) gives a swing sigma of about 50 mV. At tt 8 of 20 AND2 samples fall below 0.35 V and 2 rise above 0.50 V, and even the buffer goes over 0.50 V in 6 of 20. At ss 7 of 30 AND2 samples pass 0.50 V. The loads at the edge of saturation turn a few per cent of current mismatch into 10 to 15 % of swing.
      - high
      - A unit sized for mismatch (larger load and tail gate areas, the load kept linear at ss), chosen by the loop's library stage, and a mismatch row for every cell's swing. Not made yet.
-     - ``review:4.1``
+     - ``hand-and2-mismatch-tt`` on the extracted AND2, listed as ``test:hand.test:hand-and2-mismatch-tt``, and ``review:4.1``
    * - 4.2
      - With the B_N device straight on Y, the AND2's common source steps by 70 mV with every B edge. 64 AND2 cells switching B together on the group's bias nets move VRFP by 21.7 mV at tt, and a quiet buffer of the group needs 2.7 ns to come back within 5 mV.
      - medium

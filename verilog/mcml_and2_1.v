@@ -16,12 +16,12 @@ module mcml_and2_1 (A, A_N, B, B_N, Y, Y_N, SLEEPB, VRFP, VRFN);
 
   // Delays in ns are the middle entry of each cell_rise and cell_fall table, at an input slew of 0.080 ns and a load of 10 fF
   specify
-    (A => Y) = (0.068, 0.102);
+    (A => Y) = (0.069, 0.102);
     (B => Y) = (0.105, 0.173);
-    (SLEEPB => Y) = (0.459, 0.578);
-    (A => Y_N) = (0.057, 0.090);
+    (SLEEPB => Y) = (0.458, 0.576);
+    (A => Y_N) = (0.057, 0.091);
     (B => Y_N) = (0.099, 0.180);
-    (SLEEPB => Y_N) = (0.453, 0.689);
+    (SLEEPB => Y_N) = (0.452, 0.688);
   endspecify
 endmodule
 `endcelldefine

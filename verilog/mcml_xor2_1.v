@@ -18,12 +18,12 @@ module mcml_xor2_1 (A, A_N, B, B_N, Y, Y_N, SLEEPB, VRFP, VRFN);
 
   // Delays in ns are the middle entry of each cell_rise and cell_fall table, at an input slew of 0.080 ns and a load of 10 fF
   specify
-    (A => Y) = (0.071, 0.132);
-    (B => Y) = (0.121, 0.212);
-    (SLEEPB => Y) = (0.524, 0.662);
-    (A => Y_N) = (0.073, 0.132);
-    (B => Y_N) = (0.123, 0.205);
-    (SLEEPB => Y_N) = (0.527, 0.675);
+    (A => Y) = (0.062, 0.104);
+    (B => Y) = (0.112, 0.192);
+    (SLEEPB => Y) = (0.527, 0.616);
+    (A => Y_N) = (0.057, 0.097);
+    (B => Y_N) = (0.107, 0.182);
+    (SLEEPB => Y_N) = (0.520, 0.613);
   endspecify
 endmodule
 `endcelldefine
