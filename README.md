@@ -37,15 +37,18 @@ The project needs the command `signoff`, which judges the built library against 
 | cell | function | size | area | status |
 |---|---|---|---|---|
 | `mcml_buf_1` | `Y = A & SLEEPB`, `Y_N = !A & SLEEPB` | 12.00 × 3.78 µm | 45.36 µm² | drawn, model, swing and sleep checks pass |
+| `mcml_and2_1` | `Y = A & B & SLEEPB`, `Y_N = !(A & B) & SLEEPB` | 17.28 × 3.78 µm | 65.32 µm² | drawn, model, swing and sleep checks pass |
+| `mcml_xor2_1` | `Y = (A ^ B) & SLEEPB`, `Y_N = !(A ^ B) & SLEEPB` | 19.20 × 3.78 µm | 72.58 µm² | drawn, model, swing and sleep checks pass |
 | `mcml_bias_1` | replica bias of one sleep group, no logic | 60.48 × 3.78 µm | 228.61 µm² | drawn checks and every bias row pass |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/mcml.toml` in the CI run named in `doc/ci.rst`. The kit's `sg13g2_buf_1` covers 7.26 µm², because it has no tail source, no load pair and no sleep control. The other cells of the library are listed in `signoff/pending` until they are built. The measured figures of the buffer and the kit's `sg13g2_buf_1` beside them are in its datasheet, `doc/datasheets/mcml_buf_1.rst`.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/mcml.toml` in the CI run named in `doc/ci.rst`. The kit's `sg13g2_buf_1`, `sg13g2_and2_1` and `sg13g2_xor2_1` cover 7.26, 9.07 and 14.52 µm², because they have no tail source, no load pair and no sleep control. The other cells of the library are listed in `signoff/pending` until they are built. The measured figures of each logic cell and of the kit's cell beside it are in its datasheet under `doc/datasheets`.
 
-### Pins of a single-level slice
+### Pins of a slice
 
 | pin | direction | layer | level |
 |---|---|---|---|
 | A, A_N | input | Metal2 | MCML, 1 is VDD and 0 is VDD − 0.40 V |
+| B, B_N | input of a two-level cell | Metal2 | MCML, the same levels as A |
 | Y, Y_N | output | Metal2 | MCML |
 | SLEEPB | input | Metal3 track at y = 2.10 µm | CMOS |
 | VRFP | bias input | Metal3 track at y = 2.94 µm | analog |
@@ -55,6 +58,21 @@ The areas are the figures `CELL.area_um2` of `signoff run signoff/mcml.toml` in 
 Inputs must always be driven as a complementary pair. The Metal3 tracks end 0.105 µm inside each cell edge, so two abutted slices of different sleep groups never short their bias or sleep nets. The block that tiles slices joins the pieces of one group with Metal3 straps on the same tracks.
 
 The outputs of a sleeping cell carry no valid level. While its inputs stay at MCML levels both outputs fall towards VSS, which the Liberty functions and Verilog models show as 0. When its drivers sleep too, the pairs turn off and the outputs stay near their last levels, or a little below VSS where the falling inputs couple into them. Treat the outputs of a sleeping group as undefined, and base every rule for sleep and wake-up on SLEEPB, never on those levels. A sleeping group may therefore drive only cells of its own group, and an MCML-to-CMOS converter must be in the same sleep group, on the same SLEEPB, as the cell that drives it.
+
+### Two-level slices
+
+`mcml_and2_1` and `mcml_xor2_1` stack two switching levels over the unit tail. The lower pair takes B and B_N and steers the tail current into an upper pair on A and A_N. Both levels take the same MCML levels, with no level shift between them, and every pair device is four fingers of 0.5/0.13 µm, the same as the bias cell's replica stack. The replica is regulated to 0.40 V on a fully switched two-level stack, so the two-level paths swing close to 0.40 V.
+
+| cell | lower device | its drain | upper devices on that drain |
+|---|---|---|---|
+| `mcml_and2_1` | `MB` (B) | `MID` | `MA` (A) to Y_N, `MAN` (A_N) to Y |
+| `mcml_and2_1` | `MBN` (B_N) | `MIDN` | `MD` (gate on VDD) to Y |
+| `mcml_xor2_1` | `MB` (B) | `MIDB` | `MA1` (A) to Y, `MAN1` (A_N) to Y_N |
+| `mcml_xor2_1` | `MBN` (B_N) | `MIDBN` | `MA2` (A) to Y_N, `MAN2` (A_N) to Y |
+
+The AND2's B_N current passes `MD`, an upper device held on, so every vector has two levels, as the replica has. The common source then stays put when B switches, and the low levels of Y agree between vectors. The B arcs are slower than the A arcs, because the lower pair's drain node must move before the upper pair takes the current, so a timing-critical signal should enter on A. The device lists are kept in `tcl/slice/stack.tcl` and the layout in `tcl/slice/stack_layout.tcl`.
+
+In the layout the NMOS fingers stand in one row under the loads, and neighbouring devices share diffusion where their nets allow it. In the XOR2 the two upper pairs face each other with their Y_N halves, Y crosses the Y_N strap on Metal2 over the PMOS band, A and A_N cross one upper half each on Metal3 between the tracks, and the common source crosses on Metal3 under the VRFN track. No output runs beside a bias track. Every slice keeps a vertical Metal2 channel of at least 0.62 µm free over its whole height.
 
 ## Views
 
@@ -141,10 +159,13 @@ The characteriser runs ngspice on the netlist that `signoff extract` writes, wit
 | SLEEPB edge | a straight ramp from 0 V to VDD |
 | leakage | the static power of each input vector, so an awake cell shows its tail current |
 | internal energy | the supply's energy beyond its standing current, less half C V² of the load |
+| largest time step | 20 ps |
+
+Each output's swing for the delay and slew thresholds runs between its settled levels, which two operating points of every arc give with the related input low and high. An MCML output can pass its final level and creep back over several nanoseconds, for example as the bias loop recovers, so a level read at the end of the transient window would shift the slew thresholds. Where the side states of a pin turn an output over in opposite senses, as in the XOR2, the arc is written as `non_unate` with the slowest edge of the side states at each point.
 
 An MCML cell draws its tail current whether or not it switches. The internal energy is therefore negative, and it cancels the load energy that a timing tool adds at every output edge. A delay at a slow input edge can be negative, because the output passes the middle of its own swing before the input reaches the middle of its swing.
 
-The buffer's own bench, `benches/buf.sp`, is written apart from the characteriser. It measures swing, currents, delay at a fan-out of two buffers and the toggle rate, and `tests/hand.test` compares those figures with hand calculations and second simulations.
+The own benches `benches/buf.sp`, `benches/and2.sp` and `benches/xor2.sp` are written apart from the characteriser. Each measures swing over every input vector, currents, the slowest delay at a fan-out of two cells of its own kind and the toggle rate. A two-level cell's outputs drive one load on its A pair and one on its B pair, each with its other input at 1, and its delay and toggle rate are the worst over the edges of A and of B. `tests/hand.test` compares those figures with hand calculations and second simulations, among them the tail's drain-source voltage of each two-level cell at ss against VDD less the lower device's VGS.
 
 ## Slice template
 
