@@ -38,7 +38,7 @@ test slice-const-1 {site width and row height} -body {
 test slice-const-2 {finger bands and gate length} -body {
     list [mcml::slice::const nmos_finger] [mcml::slice::const pmos_finger] \
         [mcml::slice::const gate_l]
-} -result {{0.30 0.73} {0.30 1.00} {0.13 1.00}}
+} -result {{0.30 0.67} {0.30 1.00} {0.13 1.00}}
 
 test slice-const-3 {unknown constant is refused} -body {
     mcml::slice::const pitch_x
@@ -140,12 +140,12 @@ test slice-pin-7 {pin 5 nm too near the right edge fails} -body {
 # Check finger width and length
 
 set index 0
-foreach {kind w} {nmos 0.30 nmos 0.73 pmos 0.30 pmos 1.00} {
+foreach {kind w} {nmos 0.30 nmos 0.67 pmos 0.30 pmos 1.00} {
     test slice-device-[incr index] "$kind finger width $w at the band edge passes" -body {
         mcml::slice::check_device M1 $kind $w 0.13
     } -result 1
 }
-foreach {kind w} {nmos 0.29 nmos 0.74 pmos 0.29 pmos 1.01} {
+foreach {kind w} {nmos 0.29 nmos 0.68 pmos 0.29 pmos 1.01} {
     test slice-device-[incr index] "$kind finger width $w past the band fails" -body {
         mcml::slice::check_device M1 $kind $w 0.13
     } -returnCodes error -match glob -result "M1 finger width $w um is outside * for the $kind band"
@@ -281,8 +281,8 @@ test slice-gated-5 {odd pair finger count is refused} -body {
 } -returnCodes error -result {input pair finger count 3 is not an even number of at least 2}
 
 test slice-gated-6 {pair width past the NMOS band is refused} -body {
-    mcml::slice::gated_params [dict replace $committed pair {w 0.74 l 0.13 nf 4}]
-} -returnCodes error -match glob -result {input pair finger width 0.74 um is outside*}
+    mcml::slice::gated_params [dict replace $committed pair {w 0.68 l 0.13 nf 4}]
+} -returnCodes error -match glob -result {input pair finger width 0.68 um is outside*}
 
 test slice-gated-7 {missing G2 is named} -body {
     mcml::slice::gated_params [dict remove $committed g2]
@@ -552,8 +552,8 @@ test slice-stack-6 {pair fingers too narrow for two Metal2 lanes are refused} -b
 } -returnCodes error -match glob -result {two-level layout needs upper fingers of at least 0.5 um, not 0.4,*}
 
 test slice-stack-7 {fingers whose gate contacts crowd those above are refused} -body {
-    mcml::slice::stack_plan [dict replace [dict get $stack_cases mcml_and2_1] g2 {w 0.7 l 0.13}]
-} -returnCodes error -match glob -result {two-level layout needs G2 fingers of at most 0.67 um, not 0.7,*}
+    mcml::slice::stack_plan [dict replace [dict get $stack_cases mcml_and2_1] g2 {w 0.68 l 0.13}]
+} -returnCodes error -match glob -result {G2 finger width 0.68 um is outside 0.30 to 0.67 um*}
 
 test slice-stack-8 {an XOR2 with two upper fingers is refused} -body {
     mcml::slice::stack_plan [dict replace [dict get $stack_cases mcml_xor2_1] upper {w 0.5 l 0.13 nf 2}]

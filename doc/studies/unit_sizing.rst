@@ -379,7 +379,7 @@ still to be measured by the buffer's own bench.
 The library unit and ``mcml_buf_1`` use the recommended set. The layout draws
 the tail as four fingers of 0.5 um and each side of the pair as four fingers
 of 0.5 um, because the NMOS band of the slice holds fingers of at most
-0.73 um. The decks of the study model the tail as two fingers of 1.0 um
+0.67 um. The decks of the study model the tail as two fingers of 1.0 um
 (``ng=2``) and the pair as one device of 2.0 um, which have the same total
 width and length.
 

@@ -33,14 +33,6 @@ proc mcml::slice::stack_layout_params {params} {
         }
     }
 
-    # Refuse NMOS fingers over 0.67 um, though the template's band allows
-    # 0.73 um, because their gate contacts come within 0.18 um (Gat.b) of
-    # the PMOS gate contacts above them.
-    foreach {part w} [concat $widths [list G2 [dict get $params g2 w]]] {
-        if {$w > 0.67 + 1e-9} {
-            error "two-level layout needs $part fingers of at most 0.67 um, not $w, to keep their gate contacts clear of those above them"
-        }
-    }
     if {$nt < 4} {
         error "two-level layout needs at least 4 tail fingers, not $nt, to keep the VRFN via clear of the common-source straps"
     }

@@ -1,6 +1,8 @@
 # Slice template
 
 namespace eval mcml::slice {
+    # NMOS fingers stop at 0.67 um, because wider ones bring their gate
+    # contacts within 0.18 um (Gat.b) of the PMOS gate contacts above them.
     variable template [dict create \
         site_w 0.48 height 3.78 grid 0.005 \
         vss_rail {-0.22 0.22} vdd_rail {3.56 4.00} \
@@ -10,7 +12,7 @@ namespace eval mcml::slice {
         track_w 0.20 track_inset 0.105 \
         pin_w 0.20 pin_margin 0.48 \
         nmos_bottom 0.71 pmos_bottom 2.30 cs_bar {0.44 0.60} \
-        nmos_finger {0.30 0.73} pmos_finger {0.30 1.00} gate_l {0.13 1.00}]
+        nmos_finger {0.30 0.67} pmos_finger {0.30 1.00} gate_l {0.13 1.00}]
 
     # Bias and sleep tracks on Metal3, centre heights in um
     variable tracks [dict create VRFN 1.26 SLEEPB 2.10 VRFP 2.94]

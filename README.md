@@ -179,7 +179,7 @@ The template constants are kept in `tcl/slice/template.tcl`, and the library uni
 | NWell | y = 1.75 to 4.17 µm, 0.24 µm beyond each edge, as the kit's cells |
 | well and substrate ties | Activ strips under the rails, one contact at each site centre |
 | pSD | y = 1.76 to 3.60 µm, 0.065 µm beyond each edge, as the kit's cells |
-| NMOS band | active from y = 0.71 µm, fingers of 0.30 to 0.73 µm |
+| NMOS band | active from y = 0.71 µm, fingers of 0.30 to 0.67 µm |
 | PMOS band | active from y = 2.30 µm, fingers of 0.30 to 1.00 µm |
 
 The ties are the slice's `ntap1` to VDD and `ptap1` to VSS. They are drawn with Magic's `nsd` and `psd` types, which give the same Activ, Cont and pSD shapes as the ties of the kit's cells. Magic's `ntap` type is not used, because its GDS output adds nBuLay over the whole NWell, and that fails the kit's NBL rules beside the kit's cells. Each contact is written as drawn at a site centre, so the contacts of mirrored and abutted cells coincide.
