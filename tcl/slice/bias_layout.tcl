@@ -457,8 +457,6 @@ proc mcml::slice::bias_route_right {lower upper} {
 # resistor, so that it lies on the substrate like the lower. x0 and x1
 # are the Activ edges of the PMOS fingers on either side of the gap.
 proc mcml::slice::bias_frame {width x0 x1} {
-    lassign [const vss_rail] vss0 vss1
-    lassign [const vdd_rail] vdd0 vdd1
     emit boundary 0 0 $width [const height]
     emit tap psd psc 0 {*}[const ptap_strip] $width
     emit tap nsd nsc 0 {*}[const ntap_strip] $width
@@ -478,16 +476,6 @@ proc mcml::slice::bias_frame {width x0 x1} {
     emit paint nwell [expr {$x1 - 0.31}] $bottom [expr {$width + $over}] $top
     emit paint nwell $x0 $tie $x1 $top
 
-    # Run the tracks from inset to inset
-    set tracks [track_rects $width]
-    dict for {net rect} $tracks {
-        emit paint m3 {*}$rect
-    }
-
-    # Label the rails and tracks
-    emit pin VSS m1 0 $vss0 $width $vss1 ground
-    emit pin VDD m1 0 $vdd0 $width $vdd1 power
-    foreach {net kind} {SLEEPB input VRFP bias_output VRFN bias_output} {
-        emit pin $net m3 {*}[dict get $tracks $net] $kind
-    }
+    # Run the tracks from inset to inset and label them
+    emit_rails_and_tracks $width {SLEEPB input VRFP bias_output VRFN bias_output}
 }

@@ -299,3 +299,20 @@ proc mcml::slice::check_drawn {what} {
         }
     }
 }
+
+# Paint the tracks and label the rails and tracks as pins
+#
+# The kinds map SLEEPB, VRFP and VRFN to their pin kinds.
+proc mcml::slice::emit_rails_and_tracks {width kinds} {
+    lassign [const vss_rail] vss0 vss1
+    lassign [const vdd_rail] vdd0 vdd1
+    set tracks [track_rects $width]
+    dict for {net rect} $tracks {
+        emit paint m3 {*}$rect
+    }
+    emit pin VSS m1 0 $vss0 $width $vss1 ground
+    emit pin VDD m1 0 $vdd0 $width $vdd1 power
+    foreach net {SLEEPB VRFP VRFN} {
+        emit pin $net m3 {*}[dict get $tracks $net] [dict get $kinds $net]
+    }
+}

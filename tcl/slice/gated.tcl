@@ -28,18 +28,23 @@ proc mcml::slice::gated_params {params} {
     if {[dict get $params drive] != 1} {
         error "gated cell drive [dict get $params drive] is not built yet; only drive 1 is drawn"
     }
-    set unit [unit]
     check_device "input pair" nmos [dict get $params pair w] [dict get $params pair l]
+    check_fingers "input pair" [dict get $params pair nf]
+    check_unit_and_control $params
+    return $params
+}
+
+# Check the control stage of a gated cell and the library unit
+proc mcml::slice::check_unit_and_control {params} {
+    set unit [unit]
     check_device "G1" pmos [dict get $params g1 w] [dict get $params g1 l]
     check_device "G2" nmos [dict get $params g2 w] [dict get $params g2 l]
     check_device "load" pmos [dict get $unit load_w] [dict get $unit load_l]
-    check_fingers "input pair" [dict get $params pair nf]
     check_fingers "tail" [dict get $unit tail_fingers]
     check_device "tail" nmos [expr {[dict get $unit tail_w] / [dict get $unit tail_fingers]}] [dict get $unit tail_l]
     if {[dict get $params g1 l] != [dict get $params g2 l]} {
         error "G1 and G2 must share one length, because their gates are joined on one column"
     }
-    return $params
 }
 
 # Return the column pitch of a device of length l

@@ -70,19 +70,11 @@ proc mcml::slice::stack_params {params} {
     if {[dict get $params drive] != 1} {
         error "two-level cell drive [dict get $params drive] is not built yet; only drive 1 is drawn"
     }
-    set unit [unit]
     foreach level {upper lower} {
         check_device "$level pair" nmos [dict get $params $level w] [dict get $params $level l]
         check_fingers "$level pair" [dict get $params $level nf]
     }
-    check_device "G1" pmos [dict get $params g1 w] [dict get $params g1 l]
-    check_device "G2" nmos [dict get $params g2 w] [dict get $params g2 l]
-    check_device "load" pmos [dict get $unit load_w] [dict get $unit load_l]
-    check_fingers "tail" [dict get $unit tail_fingers]
-    check_device "tail" nmos [expr {[dict get $unit tail_w] / [dict get $unit tail_fingers]}] [dict get $unit tail_l]
-    if {[dict get $params g1 l] != [dict get $params g2 l]} {
-        error "G1 and G2 must share one length, because their gates are joined on one column"
-    }
+    check_unit_and_control $params
     return $params
 }
 

@@ -371,12 +371,8 @@ proc mcml::slice::stack_and2 {x control nu nl nt} {
         [group_points held 1 [expr {$nu - 1}]]] [list [dict get $pins Y]]
 
     # Bring the gates to their pins
-    set reach {}
-    foreach {net group i j} [list A upper 0 [expr {$nu - 1}] A_N upper $nu [expr {2 * $nu - 1}] \
-            B_N lower_n 0 [expr {$nl - 1}] B lower 0 [expr {$nl - 1}]] {
-        set y [expr {[stack_gate $group $i $j [dict get $pins $net]] - 0.145}]
-        dict set reach $net [list $y [expr {$y + 0.8}]]
-    }
+    set reach [stack_inputs $pins [list A upper 0 [expr {$nu - 1}] A_N upper $nu [expr {2 * $nu - 1}] \
+        B_N lower_n 0 [expr {$nl - 1}] B lower 0 [expr {$nl - 1}]]]
     stack_tail $nt
 
     # Hold MD on from the VDD rail
@@ -470,12 +466,8 @@ proc mcml::slice::stack_xor2 {x control nu nl nt} {
     stack_strap over [group_points upper_n [expr {$nu + 1}] [expr {2 * $nu - 1}]]
 
     # Bring the gates to their pins
-    set reach {}
-    foreach {net group i j} [list A upper 0 [expr {$nu - 1}] A_N upper $nu [expr {2 * $nu - 1}] \
-            B lower 0 [expr {$nl - 1}] B_N lower_n 0 [expr {$nl - 1}]] {
-        set y [expr {[stack_gate $group $i $j [dict get $pins $net]] - 0.145}]
-        dict set reach $net [list $y [expr {$y + 0.8}]]
-    }
+    set reach [stack_inputs $pins [list A upper 0 [expr {$nu - 1}] A_N upper $nu [expr {2 * $nu - 1}] \
+        B lower 0 [expr {$nl - 1}] B_N lower_n 0 [expr {$nl - 1}]]]
     stack_tail $nt
 
     # Cross Y over the Y_N strap high over the PMOS band
@@ -496,6 +488,18 @@ proc mcml::slice::stack_xor2 {x control nu nl nt} {
         dict set reach $net [list $low [expr {max($top, $y + 0.145)}]]
     }
     return [dict create pins $pins reach $reach right $last]
+}
+
+# Join each input's gates to its pin and return the pins' reach
+#
+# Each entry names the net, its group and the first and last finger.
+proc mcml::slice::stack_inputs {pins entries} {
+    set reach {}
+    foreach {net group i j} $entries {
+        set y [expr {[stack_gate $group $i $j [dict get $pins $net]] - 0.145}]
+        dict set reach $net [list $y [expr {$y + 0.8}]]
+    }
+    return $reach
 }
 
 # Run Metal2 from a via at x, y up to a via to Metal3 at height top
@@ -572,17 +576,9 @@ proc mcml::slice::stack_frame {width} {
     emit hint PSD -$edge $y0 [expr {$width + $edge}] $y1
     set over [const nwell_overhang]
     emit paint nwell -$over [const nwell_bottom] [expr {$width + $over}] [const nwell_top]
-    set tracks [track_rects $width]
-    dict for {net rect} $tracks {
-        emit paint m3 {*}$rect
-    }
 
-    # Label the rails and tracks
-    emit pin VSS m1 0 $vss0 $width $vss1 ground
-    emit pin VDD m1 0 $vdd0 $width $vdd1 power
-    foreach {net kind} {SLEEPB input VRFP bias VRFN bias} {
-        emit pin $net m3 {*}[dict get $tracks $net] $kind
-    }
+    # Paint and label the tracks
+    emit_rails_and_tracks $width {SLEEPB input VRFP bias VRFN bias}
 }
 
 # Plan the layout of a two-level gated cell
