@@ -26,8 +26,8 @@ Findings of the plan review
      - A single-level replica overstates the swing of two-level cells, so an AND2 swings 0.321 V at tt with the replica 10 % low.
      - medium
      - A two-level replica, a bias swing error of at most 5 %, and swing taken over every input vector.
-     - The ``bias_swing`` row, which passes in the sign-off run named in ``doc/ci.rst`` with the two-level replica 0.05 % from 0.40 V at tt and 2.29 % at ss, and the swing rows of the AND2, XOR2 and latch.
-     - ``mcml:spec:and2_*``, ``mcml:spec:xor2_*``, ``mcml:spec:dlat_*``
+     - The ``bias_swing`` row, which passes in the sign-off run named in ``doc/ci.rst`` with the two-level replica 0.05 % from 0.40 V at tt and 2.29 % at ss, and the swing rows of the AND2, XOR2 and latch. In the same run the AND2 swings 0.394 to 0.400 V at tt and 0.396 to 0.408 V at ss over every input vector, and the XOR2 0.394 V at tt and 0.396 V at ss.
+     - ``mcml:spec:dlat_*``
    * - 3
      - The latch wakes holding D rather than its stored state.
      - high
