@@ -405,4 +405,276 @@ test fixture-cells-2 {an own cell of the fixture without its netlist fails} -set
     file delete -force $scratch
 } -returnCodes error -match glob -result {the fixture's cell mcml_bias_1 has no extracted netlist *; run signoff extract first}
 
+# Settled levels at the end of a window
+
+# Return the fixture's levels at the ends of its windows
+proc fixture_levels {} {
+    global wave t_b stop
+    set levels [dict create]
+    foreach output {Y Y_N} {
+        dict set levels $output [list [mcml::char::value_at $wave v($output) $stop] [mcml::char::value_at $wave v($output) $t_b]]
+    }
+    return $levels
+}
+
+test settled-inside {an output just inside its share of the swing has settled} -body {
+    format %.4f [mcml::char::check_settled [wave {0 1 2} {0 0.3981 0.3981}] v(y) 2 0.4 0.4 0.005]
+} -result 0.0019
+
+test settled-outside {an output just outside its share of the swing has not settled} -body {
+    mcml::char::check_settled [wave {0 1 2} {0 0.3979 0.3979}] v(y) 2 0.4 0.4 0.005
+} -returnCodes error -match glob -result {v(y) is 2.1 mV from its settled level of 0.4 V at 2 s, more than 0.5 % of its swing}
+
+test settled-falling {a falling swing is judged by its size} -body {
+    mcml::char::check_settled [wave {0 1 2} {0.4 0.0021 0.0021}] v(y) 2 0 -0.4 0.005
+} -returnCodes error -match glob -result {*more than 0.5 % of its swing}
+
+test settled-garbled {a level that is not a number fails} -body {
+    mcml::char::check_settled [wave {0 1 2} {0 0.4 0.4}] v(y) 2 abc 0.4 0.005
+} -returnCodes error -match glob -result {*}
+
+test settled-window-short {a window that ends before the output has settled fails} -body {
+    set spec [mcml::char::function buf]
+    set arc [lindex [mcml::char::arcs $spec] 0]
+    set levels [fixture_levels]
+    set short [expr {$t_a + 0.3e-9}]
+    mcml::char::measure_point [dict create rise $wave fall $wave] $spec $arc 1.2 [expr {30e-12 / 0.6}] \
+        [dict create rise [list $t_a $short] fall [list $t_b $stop]] $levels
+} -returnCodes error -match glob -result {v(Y*) is * mV from its settled level of * V at 4e-10 s, more than 1 % of its swing}
+
+test settled-window-full {the fixture's own windows end settled} -body {
+    set spec [mcml::char::function buf]
+    set arc [lindex [mcml::char::arcs $spec] 0]
+    set levels [fixture_levels]
+    set found [mcml::char::measure_point [dict create rise $wave fall $wave] $spec $arc 1.2 [expr {30e-12 / 0.6}] \
+        [dict create rise [list $t_a $t_b] fall [list $t_b $stop]] $levels]
+    list [lsort [dict keys [dict get $found edges]]] [lsort [dict keys [dict get $found edges Y]]] \
+        [lsort [dict keys [dict get $found energy]]] [lsort [dict keys [dict get $found charge A_N]]]
+} -result {{Y Y_N} {fall rise} {fall rise} {fall rise}}
+
+# Decks of the arcs
+
+# Return points of a grid, each with the full window of its load
+proc grid_points {slews loads} {
+    set points {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set load [lindex $loads $j]
+            set window [mcml::char::window $load]
+            lappend points [dict create name "$i $j" slew [lindex $slews $i] load $load rise_wait $window fall_wait $window]
+        }
+    }
+    return $points
+}
+
+test edges-own-ramp {an edge's transient stops its wait after its own ramp} -body {
+    lassign [mcml::char::point_edges 0.5e-9 2.3e-9] t_a stop
+    list $t_a [format %.5g $stop]
+} -result {1e-10 3.2333e-09}
+
+test edges-rounded {the edge times are the times that the deck writes} -body {
+    lmap time [mcml::char::point_edges 30e-12 2.75e-9] {expr {$time == [mcml::char::num $time]}}
+} -result {1 1}
+
+test pairs-ramp {an input ramps once at its edge} -body {
+    mcml::char::ramp_pairs 0.8 1.2 1e-10 5e-11
+} -result {0 0.8 1e-10 0.8 1.5e-10 1.2}
+
+test deck-no-reset {an arc's points change by alter, with no reset} -body {
+    set spec [mcml::char::function buf]
+    set arc [lindex [mcml::char::arcs $spec] 0]
+    set netlist [file join $root build extracted mcml_buf_1.spice]
+    set text [dict get [mcml::char::arc_deck tt $netlist mcml_buf_1 $spec $arc [grid_points {1e-11 5e-10} {2e-15 4e-14}]] text]
+    list [regexp -line {^(reset|alterparam)} $text] [llength [regexp -all -inline -line {^alter @vin_a\[pwl\]} $text]] \
+        [llength [regexp -all -inline -line {^alter cload_y = } $text]] [llength [regexp -all -inline -line {^tran } $text]]
+} -result {0 8 4 8}
+
+test deck-saved {an arc saves only the vectors that are read} -body {
+    set spec [mcml::char::function buf]
+    set arc [lindex [mcml::char::arcs $spec] 0]
+    set netlist [file join $root build extracted mcml_buf_1.spice]
+    set text [dict get [mcml::char::arc_deck tt $netlist mcml_buf_1 $spec $arc [grid_points {1e-11} {2e-15}]] text]
+    regexp -line {^save (.*)$} $text -> saved
+    set saved
+} -result {v(Y) v(Y_N) i(vsupply) i(vin_a) i(vin_a_n) i(vin_sleepb)}
+
+test deck-edges {each edge starts from the operating point of the level before it} -body {
+    set spec [mcml::char::function buf]
+    set arc [lindex [mcml::char::arcs $spec] 0]
+    set netlist [file join $root build extracted mcml_buf_1.spice]
+    set points [grid_points {1e-11 5e-10} {2e-15 4e-14}]
+    set deck [mcml::char::arc_deck tt $netlist mcml_buf_1 $spec $arc $points]
+    lassign [dict get $deck edges "1 1" fall] t_a stop
+    set lines [split [dict get $deck text] \n]
+    set at [lsearch -exact $lines "wrdata point_1_1_fall.txt v(Y) v(Y_N) i(vsupply) i(vin_a) i(vin_a_n) i(vin_sleepb)"]
+    lrange $lines $at-5 $at-1
+} -result {{alter @vin_a[dc] = 1.2} {alter @vin_a[pwl] = [ 0 1.2 1e-10 1.2 9.33333e-10 0.8 ]} {alter @vin_a_n[dc] = 0.8} {alter @vin_a_n[pwl] = [ 0 0.8 1e-10 0.8 9.33333e-10 1.2 ]} {tran 20e-12 8.93333e-09 0 20e-12}}
+
+test deck-no-point {a deck without a point fails} -body {
+    set spec [mcml::char::function buf]
+    mcml::char::arc_deck tt [file join $root build extracted mcml_buf_1.spice] mcml_buf_1 $spec [lindex [mcml::char::arcs $spec] 0] {}
+} -returnCodes error -result {an arc deck needs a point}
+
+# Settling of an output for good
+
+test settle-entry {the last entry into the band is interpolated} -body {
+    format %.3f [mcml::char::settle_time [wave {0 1 2 3 4} {0 0.5 1.05 1.0 1.0}] v(y) 1.0 1.0 0.01 0 4]
+} -result 2.800
+
+test settle-overshoot {an overshoot out of the band moves the entry past it} -body {
+    format %.3f [mcml::char::settle_time [wave {0 1 2 3 4} {0 1.0 1.02 1.0 1.0}] v(y) 1.0 1.0 0.01 0 4]
+} -result 2.500
+
+test settle-inside {an output inside the band from the start settles at the start} -body {
+    mcml::char::settle_time [wave {0 1 2 3} {1.0 1.005 1.0 1.0}] v(y) 1.0 1.0 0.01 1 3
+} -result 1
+
+test settle-outside {an output outside the band at the stop fails} -body {
+    mcml::char::settle_time [wave {0 1 2 3} {0 0.5 0.9 0.98}] v(y) 1.0 1.0 0.01 0 3
+} -returnCodes error -errorCode {MCML UNSETTLED} -match glob -result {v(y) is outside 1 % of its swing about 1 V at 3 s}
+
+test settle-just-inside {an output just inside the band at the stop settles} -body {
+    format %.3f [mcml::char::settle_time [wave {0 1 2 3} {0 0.5 0.9 0.991}] v(y) 1.0 1.0 0.01 0 3]
+} -result 2.989
+
+test settle-falling {a falling output settles by the size of its swing} -body {
+    format %.3f [mcml::char::settle_time [wave {0 1 2 3} {1.0 0.5 0.009 0.0}] v(y) 0.0 -1.0 0.01 0 3]
+} -result 1.998
+
+test settled-code {an output that has not settled raises MCML UNSETTLED} -body {
+    mcml::char::check_settled [wave {0 1 2} {0 0.39 0.39}] v(y) 2 0.4 0.4 0.01
+} -returnCodes error -errorCode {MCML UNSETTLED} -match glob -result {*more than 1 % of its swing}
+
+# Retries of points that have not settled
+
+# Stand in for ngspice with outputs that settle at a time constant
+#
+# Y follows the related input with a first-order lag of tau and Y_N the
+# other way, between 0.8 and 1.2 V, and a share of the swing creeps in
+# at a second, slower time constant. Each transient is written as the
+# deck's wrdata asks.
+proc fake_run {tau creep slow folder deck} {
+    file mkdir $folder
+    set log "level0_y = 0.8\nlevel0_y_n = 1.2\nlevel1_y = 1.2\nlevel1_y_n = 0.8\n"
+    foreach line [split $deck \n] {
+        if {[regexp {^alter @vin_a\[pwl\] = \[ (.*) \]$} $line -> pairs]} {
+            lassign $pairs - from t_a - - to
+        }
+        regexp {^tran \S+ (\S+) } $line -> stop
+        if {[regexp {^echo "(point_\S+) = 1"} $line -> name]} {
+            append log "$name = 1\n"
+        }
+        if {![regexp {^wrdata (\S+)} $line -> file]} {
+            continue
+        }
+
+        # Write the lagging outputs
+        set lines [list " time v(Y) v(Y_N) i(vsupply) i(vin_a) i(vin_a_n) i(vin_sleepb)"]
+        set steps 2000
+        for {set k 0} {$k <= $steps} {incr k} {
+            set t [expr {$stop * $k / $steps}]
+            set moved [expr {$t < $t_a ? 0.0 : 1.0 - (1.0 - $creep) * exp(-($t - $t_a) / $tau) - $creep * exp(-($t - $t_a) / $slow)}]
+            set y [expr {$from + ($to - $from) * $moved}]
+            lappend lines [format " %.9e %.6f %.6f 0 0 0 0" $t $y [expr {2.0 - $y}]]
+        }
+        set channel [open [file join $folder $file] w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+    return $log
+}
+
+# Run points of the buffer's A arc against the stand-in
+proc fake_points {tau points {creep 0} {slow 1e-9}} {
+    global root
+    rename ::mcml::char::run ::mcml::char::real_run
+    proc ::mcml::char::run {folder deck} "fake_run $tau $creep $slow \$folder \$deck"
+    set spec [mcml::char::function buf]
+    set arc [lindex [mcml::char::arcs $spec] 0]
+    set folder [file join $root build char_tests retry]
+    file delete -force {*}[glob -nocomplain $folder*]
+    set code [catch {mcml::char::run_points $folder tt [file join $root build extracted mcml_buf_1.spice] mcml_buf_1 $spec $arc $points} result]
+    rename ::mcml::char::run {}
+    rename ::mcml::char::real_run ::mcml::char::run
+    return -code $code $result
+}
+
+test retry-settled {a point that settles in its window runs once} -body {
+    set found [fake_points 0.1e-9 [list [dict create name "0 0" slew 1e-11 load 2e-15 rise_wait 1e-9 fall_wait 1e-9]]]
+    list [dict keys $found] [format %.2f [expr {[dict get $found "0 0" settle rise] * 1e9}]] \
+        [format %.2f [expr {[dict get $found "0 0" settle fall] * 1e9}]] [file exists [file join $root build char_tests retry.retry1]]
+} -result {{{0 0}} 0.44 0.44 0}
+
+test retry-longer {a point that has not settled runs again with twice its wait} -body {
+    set found [fake_points 0.3e-9 [list [dict create name "0 0" slew 1e-11 load 2e-15 rise_wait 1e-9 fall_wait 1e-9]]]
+    list [dict keys $found] [file exists [file join $root build char_tests retry.retry1]] [file exists [file join $root build char_tests retry.retry2]]
+} -result {{{0 0}} 1 0}
+
+test retry-short {a window too short for the edge itself fails at once} -body {
+    fake_points 2e-9 [list [dict create name "0 0" slew 1e-11 load 2e-15 rise_wait 1e-9 fall_wait 1e-9]]
+} -returnCodes error -match glob -result {v(Y) never crosses 1 V between 1e-10 and 1.117e-09 s}
+
+test retry-exhausted {a point that has not settled after its retries fails} -body {
+    fake_points 0.1e-9 [list [dict create name "0 0" slew 1e-11 load 2e-15 rise_wait 1e-9 fall_wait 1e-9]] 0.05 10e-9
+} -returnCodes error -match glob -result {point 0 0 of *retry.retry2 has not settled after 2 retries: v(Y*) is * mV from its settled level*}
+
+test probe-wait {a load's wait is the probe's settling with its margin} -body {
+    format %.3g [mcml::char::probe_wait 1e-9]
+} -result 1.45e-09
+
+test probe-wait-garbled {a settling time that is not a number fails} -body {
+    mcml::char::probe_wait fast
+} -returnCodes error -result {the probe gives the settling time 'fast', which is not a time}
+
+# Cost of the full library
+
+source [file join $root tcl char estimate.tcl]
+
+# Write a small run folder with one static and one arc job
+proc fake_times {times} {
+    global root
+    set folder [file join $root build char_tests estimate]
+    file delete -force $folder
+    foreach {name kind points} {c/tt/static static 0 c/tt/A arc 25} {
+        mcml::char::write_job [file join $folder $name] [dict create kind $kind]
+        set grid [dict create]
+        for {set n 0} {$n < $points} {incr n} {
+            dict set grid "$n 0" {}
+        }
+        set channel [open [file join $folder $name result.tcl] w]
+        puts $channel [list [dict create points $grid]]
+        close $channel
+    }
+    set channel [open [file join $folder times.tcl] w]
+    puts $channel $times
+    close $channel
+    return $folder
+}
+
+test estimate-sessions {the buffer has one pair arc and two SLEEPB arcs} -body {
+    estimate::sessions buf
+} -result {1 2}
+
+test estimate-measured {the cost of a transient counts every job's time} -body {
+    set run [estimate::measured [fake_times {{c/tt/static 1000 c/tt/A 24000}}]]
+    list [dict get $run transients] [dict get $run seconds] [dict get $run each]
+} -result {25 25.0 1.0}
+
+test estimate-garbled {a garbled job time fails} -body {
+    estimate::measured [fake_times {{c/tt/static 1000 c/tt/A soon}}]
+} -returnCodes error -match glob -result {*gives c/tt/A the time 'soon', which is no time}
+
+test estimate-missing {a run without its times fails} -body {
+    estimate::measured [file join $root build char_tests no_such_run]
+} -returnCodes error -match glob -result {cannot read file *times.tcl*}
+
+test estimate-none {a run with no transient fails} -body {
+    estimate::measured [fake_times {{c/tt/static 1000}}]
+} -returnCodes error -match glob -result {*holds no transient}
+
+test estimate-library {today's three logic cells count the transients that they run} -body {
+    set rows [estimate::library]
+    lmap cell {mcml_buf_1 mcml_and2_1 mcml_xor2_1} {lindex [lsearch -inline -index 0 $rows $cell] 3}
+} -result {150 300 400}
+
 cleanupTests

@@ -75,11 +75,20 @@ foreach cell $cells {
 puts "characterising [join $cells {, }] in [llength $folders] jobs on $workers workers"
 flush stdout
 set start [clock seconds]
-if {[catch {mcml::char::run_jobs $folders $workers} message]} {
-    puts stderr "characterisation failed: $message"
+if {[catch {mcml::char::run_jobs $folders $workers} elapsed]} {
+    puts stderr "characterisation failed: $elapsed"
     exit 1
 }
 puts "ran [llength $folders] jobs in [expr {[clock seconds] - $start}] s"
+
+# Keep each job's time for the cost of a transient
+set times [dict create]
+dict for {folder ms} $elapsed {
+    dict set times [file join {*}[lrange [file split $folder] end-2 end]] $ms
+}
+set channel [open [file join $rundir times.tcl] w]
+puts $channel [list $times]
+close $channel
 
 # Write one Liberty file a corner
 file mkdir $libdir

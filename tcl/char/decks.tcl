@@ -10,6 +10,17 @@ namespace eval mcml::char {
     # Largest time step of a transient, in s
     variable step_s 20e-12
 
+    # Share of its swing by which an output may miss its settled level
+    # at the end of a window
+    variable settled_share 0.01
+
+    # Wait of a point after each ramp, as a multiple of the time that the
+    # probe of its load took to settle, plus a floor in s, and the
+    # retries with twice the wait that a point may take
+    variable wait_factor 1.25
+    variable wait_floor_s 0.2e-9
+    variable retries 2
+
     # Frequency of the bias pins' admittance, in Hz
     variable probe_hz 1e8
 
@@ -114,38 +125,81 @@ proc mcml::char::deck_head {title corner netlist cell} {
     return $lines
 }
 
-# Write the deck of one arc over a grid of slews and loads
-#
-# The related input rises at the first edge and falls at the second.
-# Its twin moves the other way, side inputs stay put and every output
-# carries the same load. Each grid point is one transient, written out
-# by wrdata as point_I_J.txt. Two operating points first print every
-# output's settled level with the related input low and high, because
-# an output can pass its final level and creep back for nanoseconds
-# after the window of its edge has closed.
-proc mcml::char::arc_deck {corner netlist cell spec arc slews loads} {
-    variable first_edge_s
+# Return the low and high voltage of an input at a corner
+proc mcml::char::level_volts {corner spec pin} {
+    set vdd [dict get [corner $corner] vdd]
+    return [lmap level [levels $spec $pin] {
+        format %.6g [expr [string map [list vdd $vdd] $level]]
+    }]
+}
+
+# Return the settling window of an edge into a load, in s
+proc mcml::char::window {load} {
     variable window_s
     variable window_s_per_f
-    variable step_s
-    set related [dict get $arc related]
-    set longest [expr {[tcl::mathfunc::max {*}$slews] / 0.6}]
+    return [expr {$window_s + $window_s_per_f * $load}]
+}
+
+# Return the edge time and the stop of one edge's transient
+#
+# The related input starts to move at t_a, and the transient stops once
+# the ramp and the wait after it are over. The times are rounded as the
+# deck writes them.
+proc mcml::char::point_edges {slew wait} {
+    variable first_edge_s
     set t_a $first_edge_s
+    set stop [expr {$t_a + $slew / 0.6 + $wait}]
+    return [lmap time [list $t_a $stop] {expr {double([num $time])}}]
+}
+
+# Return the time and voltage pairs of an input that ramps once
+proc mcml::char::ramp_pairs {from to t_a ramp} {
+    set pairs {}
+    foreach time [list 0 $t_a [expr {$t_a + $ramp}]] volts [list $from $from $to] {
+        lappend pairs [num $time] $volts
+    }
+    return $pairs
+}
+
+# Write the deck of one arc at some points of its grid
+#
+# Each point is a dict of its name "I J", its slew, its load and the
+# waits after the ramp of its rising and of its falling edge. Each edge
+# is a transient of its own that starts from the operating point before
+# it, so that no edge starts from a cell that is still settling. The
+# related input rises or falls, its twin moves the other way, side
+# inputs stay put and every output carries the same load. The
+# transients are written out by wrdata as point_I_J_rise.txt and
+# point_I_J_fall.txt, and only the vectors that are read are saved.
+# Two operating points first print every output's settled level with
+# the related input low and high.
+#
+# The points change sources and loads with alter rather than alterparam,
+# because a reset costs as much as a fifth of a transient.
+proc mcml::char::arc_deck {corner netlist cell spec arc points} {
+    variable step_s
+    variable first_edge_s
+    if {[llength $points] == 0} {
+        error "an arc deck needs a point"
+    }
+    set related [dict get $arc related]
     set lines [deck_head "arc $related of $cell" $corner $netlist $cell]
-    lappend lines ".param slew=[lindex $slews 0] cload=[lindex $loads 0] tb=1e-9 up=0"
-    lappend lines ".param ramp={slew/0.6}"
 
     # Drive the related input and its twin
     set moving [list $related up]
     if {$related in [dict get $spec pairs]} {
         lappend moving ${related}_N down
     }
+    set first [lindex $points 0]
+    set ramps {}
     foreach {pin sense} $moving {
-        lassign [levels $spec $pin] low high
+        lassign [level_volts $corner $spec $pin] low high
         if {$sense eq "down"} {
             lassign [list $high $low] low high
         }
-        lappend lines "[source_name $pin] $pin 0 dc {($low) + (($high) - ($low)) * up} pwl(0 {$low} $t_a {$low} {$t_a+ramp} {$high} {tb} {$high} {tb+ramp} {$low})"
+        dict set ramps $pin [list $low $high]
+        set pairs [ramp_pairs $low $high $first_edge_s [expr {[dict get $first slew] / 0.6}]]
+        lappend lines "[source_name $pin] $pin 0 dc $low pwl([join $pairs])"
     }
 
     # Hold the side inputs
@@ -155,18 +209,18 @@ proc mcml::char::arc_deck {corner netlist cell spec arc slews loads} {
             lappend pins ${pin}_N
         }
         foreach each $pins {
-            lassign [levels $spec $each] low high
+            lassign [level_volts $corner $spec $each] low high
             set on [expr {$each eq $pin ? $level : !$level}]
-            lappend lines "[source_name $each] $each 0 {[expr {$on ? $high : $low}]}"
+            lappend lines "[source_name $each] $each 0 [expr {$on ? $high : $low}]"
         }
     }
 
     # Load every output alike
     dict for {output function} [dict get $spec outputs] {
-        lappend lines "cload_[string tolower $output] $output 0 {cload}"
+        lappend lines "cload_[string tolower $output] $output 0 [num [dict get $first load]]"
     }
 
-    # Run every grid point
+    # Save only what is read
     set saved {}
     dict for {output function} [dict get $spec outputs] {
         lappend saved "v($output)"
@@ -175,29 +229,39 @@ proc mcml::char::arc_deck {corner netlist cell spec arc slews loads} {
     foreach pin [input_pins $spec] {
         lappend saved "i([source_name $pin])"
     }
-    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9"
+    lappend lines ".control" "save [join $saved]" "set wr_singlescale" "set wr_vecnames" "option numdgt=9"
 
     # Print the settled levels with the related input low and high
     foreach up {0 1} {
-        lappend lines "alterparam up=$up" "reset" "op"
+        dict for {pin ends} $ramps {
+            lappend lines "alter @[source_name $pin]\[dc\] = [lindex $ends $up]"
+        }
+        lappend lines "op"
         dict for {output function} [dict get $spec outputs] {
             lappend lines "echo \"level${up}_$output = \$&v($output)\""
         }
     }
-    lappend lines "alterparam up=0"
+
+    # Run both edges of every point
     set edges [dict create]
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-        for {set j 0} {$j < [llength $loads]} {incr j} {
-            set window [expr {$window_s + $window_s_per_f * [lindex $loads $j]}]
-            set t_b [expr {$t_a + $longest + $window}]
-            set stop [expr {$t_b + $longest + $window}]
-            dict set edges "$i $j" [list $t_a $t_b $stop]
-            lappend lines "alterparam slew=[lindex $slews $i]" "alterparam cload=[lindex $loads $j]"
-            lappend lines "alterparam tb=$t_b" "reset"
-            lappend lines "tran $step_s $stop 0 $step_s"
-            lappend lines "wrdata point_${i}_$j.txt [join $saved]"
-            lappend lines "echo \"point_${i}_$j = 1\""
+    foreach point $points {
+        set name [join [dict get $point name] _]
+        set ramp [expr {[dict get $point slew] / 0.6}]
+        dict for {output function} [dict get $spec outputs] {
+            lappend lines "alter cload_[string tolower $output] = [num [dict get $point load]]"
         }
+        foreach input {rise fall} {
+            lassign [point_edges [dict get $point slew] [dict get $point ${input}_wait]] t_a stop
+            dict set edges [dict get $point name] $input [list $t_a $stop]
+            dict for {pin ends} $ramps {
+                lassign [expr {$input eq "rise" ? $ends : [lreverse $ends]}] from to
+                lappend lines "alter @[source_name $pin]\[dc\] = $from"
+                lappend lines "alter @[source_name $pin]\[pwl\] = \[ [join [ramp_pairs $from $to $t_a $ramp]] \]"
+            }
+            lappend lines "tran $step_s [num $stop] 0 $step_s"
+            lappend lines "wrdata point_${name}_$input.txt [join $saved]"
+        }
+        lappend lines "echo \"point_$name = 1\""
     }
     lappend lines "quit" ".endc" ".end"
     return [dict create text "[join $lines \n]\n" edges $edges]
@@ -236,9 +300,8 @@ proc mcml::char::static_deck {corner netlist cell spec} {
             if {$base ne $pin} {
                 set level [expr {!$level}]
             }
-            lassign [levels $spec $pin] low high
-            set volts [format %.6g [expr [string map [list vdd [dict get [corner $corner] vdd]] [expr {$level ? $high : $low}]]]]
-            lappend lines "alter [source_name $pin] dc = $volts"
+            lassign [level_volts $corner $spec $pin] low high
+            lappend lines "alter [source_name $pin] dc = [expr {$level ? $high : $low}]"
         }
         lappend lines "op"
         set terms [list "v(VDD) * i(vsupply)"]

@@ -50,11 +50,14 @@ proc mcml::char::do_job {folder} {
 # Run jobs in a fixed number of worker processes
 #
 # Each job runs in a tclsh of its own, so one that fails cannot take the
-# others with it, and its output is kept in the job's folder.
+# others with it, and its output is kept in the job's folder. The result
+# maps each folder to the time its job took, in ms.
 proc mcml::char::run_jobs {folders workers} {
     variable pending
     variable running 0
     variable failed {}
+    variable started
+    variable elapsed [dict create]
     set pending $folders
     set total [llength $folders]
     set done 0
@@ -67,6 +70,7 @@ proc mcml::char::run_jobs {folders workers} {
             set channel [open |[list [info nameofexecutable] $script $folder 2>@1] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list mcml::char::job_output $channel $folder]
+            set started($folder) [clock milliseconds]
             incr running
         }
         vwait mcml::char::running
@@ -77,6 +81,7 @@ proc mcml::char::run_jobs {folders workers} {
     if {[llength $failed] > 0} {
         error "[llength $failed] of $total jobs failed: [join $failed {; }]"
     }
+    return $elapsed
 }
 
 # Collect a worker's output and note its end
@@ -84,10 +89,13 @@ proc mcml::char::job_output {channel folder} {
     variable running
     variable failed
     variable text
+    variable started
+    variable elapsed
     append text($folder) [read $channel]
     if {![eof $channel]} {
         return
     }
+    dict set elapsed $folder [expr {[clock milliseconds] - $started($folder)}]
     fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
         lappend failed "$folder: [string trim $text($folder)]"

@@ -194,3 +194,53 @@ proc mcml::char::edge {wave output reference start stop {lower 0.2} {middle 0.5}
     return [dict create direction $direction delay [expr {$t_middle - $reference}] \
         slew [expr {$t_upper - $t_lower}] from $v0 to $v1]
 }
+
+# Refuse an output that has not settled by the end of its window
+#
+# The output must lie within a share of its swing of its settled level,
+# or else the next edge would start from another level. The error code
+# is MCML UNSETTLED, so that a caller can try a longer window.
+proc mcml::char::check_settled {wave output time level swing share} {
+    set value [value_at $wave $output $time]
+    set off [expr {abs($value - $level)}]
+    if {$off > $share * abs($swing)} {
+        return -code error -errorcode {MCML UNSETTLED} \
+            "$output is [format %.3g [expr {$off * 1e3}]] mV from its settled level of [format %.4g $level] V at [format %.4g $time] s, more than [format %.3g [expr {$share * 100}]] % of its swing"
+    }
+    return $off
+}
+
+# Return when an output enters a band about its level for good
+#
+# The band is a share of the swing on either side of the level. The
+# result is the time after start from which every sample up to stop
+# lies inside it, interpolated into the step where the output entered.
+# An output that is outside the band at stop fails.
+proc mcml::char::settle_time {wave output level swing share start stop} {
+    set band [expr {$share * abs($swing)}]
+    set times [column $wave time]
+    set values [column $wave $output]
+    set entry $start
+    set previous {}
+    foreach time $times value $values {
+        if {$time > $stop} {
+            break
+        }
+        set distance [expr {abs($value - $level)}]
+        if {$previous ne "" && $time > $start} {
+            lassign $previous time0 distance0
+            if {$distance0 > $band && $distance <= $band} {
+                set entry [expr {max($start, $time0 + ($time - $time0) * ($distance0 - $band) / ($distance0 - $distance))}]
+            } elseif {$distance > $band} {
+                set entry {}
+            }
+        }
+        set previous [list $time $distance]
+    }
+    set last [value_at $wave $output $stop]
+    if {abs($last - $level) > $band || $entry eq ""} {
+        return -code error -errorcode {MCML UNSETTLED} \
+            "$output is outside [format %.3g [expr {$share * 100}]] % of its swing about [format %.4g $level] V at [format %.4g $stop] s"
+    }
+    return $entry
+}

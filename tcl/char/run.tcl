@@ -5,27 +5,106 @@
 # The result maps each point "I J" to the edges of the outputs that the
 # arc turns over, the energy that the supply gave beyond its standing
 # current at each edge, and the charge that each input source gave.
+#
+# The fastest slew is run first at every load with the full window of
+# that load. The time that its outputs then take to settle after each
+# ramp sets the waits of the other slews at that load, because that
+# time hardly depends on the slew.
 proc mcml::char::run_arc {folder corner netlist cell spec arc slews loads} {
-    set deck [arc_deck $corner $netlist $cell $spec $arc $slews $loads]
-    set text [run $folder [dict get $deck text]]
-    set vdd [dict get [corner $corner] vdd]
-    set related [dict get $arc related]
-    set printed [values $text]
-    set levels [settled_levels $printed $spec]
-    set points [dict create]
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-        for {set j 0} {$j < [llength $loads]} {incr j} {
-            if {![dict exists $printed point_${i}_$j]} {
-                error "ngspice did not finish point $i $j of $folder"
-            }
-            set wave [read_wave [file join $folder point_${i}_$j.txt]]
-            set ramp [expr {[lindex $slews $i] / 0.6}]
-            lassign [dict get $deck edges "$i $j"] t_a t_b stop
-            set found [measure_point $wave $spec $arc $vdd $ramp $t_a $t_b $stop $levels]
-            dict set points "$i $j" $found
+    # Probe every load with the fastest slew
+    set probe {}
+    for {set j 0} {$j < [llength $loads]} {incr j} {
+        set load [lindex $loads $j]
+        lappend probe [dict create name "0 $j" slew [lindex $slews 0] load $load \
+            rise_wait [window $load] fall_wait [window $load]]
+    }
+    set points [run_points [file join $folder probe] $corner $netlist $cell $spec $arc $probe]
+
+    # Wait as long at the other slews as the probe took to settle
+    set rest {}
+    for {set j 0} {$j < [llength $loads]} {incr j} {
+        set settle [dict get $points "0 $j" settle]
+        for {set i 1} {$i < [llength $slews]} {incr i} {
+            lappend rest [dict create name "$i $j" slew [lindex $slews $i] load [lindex $loads $j] \
+                rise_wait [probe_wait [dict get $settle rise]] fall_wait [probe_wait [dict get $settle fall]]]
         }
     }
-    return $points
+    if {[llength $rest] > 0} {
+        set points [dict merge $points [run_points [file join $folder rest] $corner $netlist $cell $spec $arc $rest]]
+    }
+    return [dict map {name point} $points {dict remove $point settle}]
+}
+
+# Return the wait of an edge from the time its probe took to settle
+proc mcml::char::probe_wait {settle} {
+    variable wait_factor
+    variable wait_floor_s
+    if {![string is double -strict $settle] || $settle != $settle || $settle < 0} {
+        error "the probe gives the settling time '$settle', which is not a time"
+    }
+    return [expr {$wait_factor * $settle + $wait_floor_s}]
+}
+
+# Run some points of an arc in one session and measure them
+#
+# A point whose outputs have not settled by the end of an edge's window
+# runs again in a session of its own with twice its waits, up to a
+# number of retries. Each measured point also gives, for each edge, the
+# longest time that an output of the arc took to settle after the ramp.
+proc mcml::char::run_points {folder corner netlist cell spec arc points} {
+    variable retries
+    variable settled_share
+    set vdd [dict get [corner $corner] vdd]
+    set found [dict create]
+    for {set round 0} {[llength $points] > 0} {incr round} {
+        set here [expr {$round == 0 ? $folder : "$folder.retry$round"}]
+        set deck [arc_deck $corner $netlist $cell $spec $arc $points]
+        set printed [values [run $here [dict get $deck text]]]
+        set levels [settled_levels $printed $spec]
+        set again {}
+        foreach point $points {
+            set name [dict get $point name]
+            set file point_[join $name _]
+            if {![dict exists $printed $file]} {
+                error "ngspice did not finish point $name of $here"
+            }
+            set ramp [expr {[dict get $point slew] / 0.6}]
+            set waves [dict create]
+            foreach input {rise fall} {
+                dict set waves $input [read_wave [file join $here ${file}_$input.txt]]
+            }
+            set windows [dict get $deck edges $name]
+            if {[catch {measure_point $waves $spec $arc $vdd $ramp $windows $levels} measured options]} {
+                if {[dict get $options -errorcode] ne {MCML UNSETTLED}} {
+                    return -options $options $measured
+                }
+                if {$round >= $retries} {
+                    error "point $name of $here has not settled after $retries retries: $measured"
+                }
+                lappend again [dict replace $point rise_wait [expr {2 * [dict get $point rise_wait]}] \
+                    fall_wait [expr {2 * [dict get $point fall_wait]}]]
+                continue
+            }
+
+            # Time the settling of each edge after its ramp
+            set settle [dict create]
+            foreach input {rise fall} {
+                lassign [dict get $windows $input] start end
+                set longest 0
+                dict for {output sense} [dict get $arc outputs] {
+                    lassign [dict get $levels $output] low high
+                    lassign [expr {$input eq "rise" ? [list $low $high] : [list $high $low]}] from to
+                    set entered [settle_time [dict get $waves $input] v($output) $to [expr {$to - $from}] \
+                        $settled_share $start $end]
+                    set longest [expr {max($longest, $entered - $start - $ramp)}]
+                }
+                dict set settle $input $longest
+            }
+            dict set found $name [dict replace $measured settle $settle]
+        }
+        set points $again
+    }
+    return $found
 }
 
 # Return each output's settled levels with the related input low and high
@@ -48,33 +127,68 @@ proc mcml::char::settled_levels {printed spec} {
 
 # Measure the two edges of one grid point
 #
-# Each edge runs between the settled levels of its output, from the
-# level before the related input moves to the level after it.
-proc mcml::char::measure_point {wave spec arc vdd ramp t_a t_b stop levels} {
+# The waves and the windows map each input edge, rise and fall, to its
+# transient and to the start and end of its window.
+proc mcml::char::measure_point {waves spec arc vdd ramp windows levels} {
     set found [dict create]
-    set windows [list rise $t_a $t_b fall $t_b $stop]
-    foreach {input start end} $windows {
-        set reference [expr {$start + $ramp / 2.0}]
-        foreach {output sense} [dict get $arc outputs] {
-            set ends [dict get $levels $output]
-            if {$input eq "fall"} {
-                set ends [lreverse $ends]
-            }
-            set edge [edge $wave "v($output)" $reference $start $end 0.2 0.5 0.8 $ends]
-            set expected [expr {($input eq "rise") == ($sense eq "positive_unate") ? "rise" : "fall"}]
-            if {[dict get $edge direction] ne $expected} {
-                error "$output makes a [dict get $edge direction] where its function gives a $expected"
-            }
-            dict set found edges $output $input $edge
+    foreach input {rise fall} {
+        lassign [dict get $windows $input] start end
+        set edge [measure_edge [dict get $waves $input] $spec $arc $vdd $ramp $input $start $end $levels]
+        dict for {key value} $edge {
+            dict set found $key $input $value
         }
+    }
 
-        # Take the supply's energy and each input's charge
-        set charge [excess_integral $wave "i(vsupply)" $start $end]
-        dict set found energy $input [expr {-$vdd * $charge}]
-        foreach pin [input_pins $spec] {
-            set name "i([source_name $pin])"
-            dict set found charge $pin $input [expr {-[excess_integral $wave $name $start $end]}]
+    # Turn the edges round to map each output to its input edges
+    set edges [dict create]
+    dict for {input outputs} [dict get $found edges] {
+        dict for {output edge} $outputs {
+            dict set edges $output $input $edge
         }
+    }
+    dict set found edges $edges
+    set charges [dict create]
+    dict for {input pins} [dict get $found charge] {
+        dict for {pin charge} $pins {
+            dict set charges $pin $input $charge
+        }
+    }
+    dict set found charge $charges
+    return $found
+}
+
+# Measure one input edge in its window
+#
+# Each output's edge runs between its settled levels, from the level
+# before the related input moves to the level after it, and the output
+# must be back at its settled level when the window ends. The result
+# holds the edges, the energy that the supply gave beyond its standing
+# current, and the charge that each input source gave.
+proc mcml::char::measure_edge {wave spec arc vdd ramp input start end levels} {
+    variable settled_share
+    set reference [expr {$start + $ramp / 2.0}]
+    set found [dict create]
+    foreach {output sense} [dict get $arc outputs] {
+        set ends [dict get $levels $output]
+        if {$input eq "fall"} {
+            set ends [lreverse $ends]
+        }
+        set edge [edge $wave "v($output)" $reference $start $end 0.2 0.5 0.8 $ends]
+        lassign $ends from to
+        check_settled $wave "v($output)" $end $to [expr {$to - $from}] $settled_share
+        set expected [expr {($input eq "rise") == ($sense eq "positive_unate") ? "rise" : "fall"}]
+        if {[dict get $edge direction] ne $expected} {
+            error "$output makes a [dict get $edge direction] where its function gives a $expected"
+        }
+        dict set found edges $output $edge
+    }
+
+    # Take the supply's energy and each input's charge
+    set charge [excess_integral $wave "i(vsupply)" $start $end]
+    dict set found energy [expr {-$vdd * $charge}]
+    foreach pin [input_pins $spec] {
+        set name "i([source_name $pin])"
+        dict set found charge $pin [expr {-[excess_integral $wave $name $start $end]}]
     }
     return $found
 }
