@@ -309,5 +309,78 @@ if $bias_steady > 0
     echo "toggle_ghz = $&toggle_ghz"
   end
 end
+
+* Wake the cell at every vector and time the output that stands low
+*
+* Each transient starts from the operating point asleep with A and B
+* held at their MCML levels, and SLEEPB rises over 31 ps at 100 ps, a
+* CMOS edge as fast as the input edges of the delay transients. The DC
+* values are set to the same held state, so the operating point is
+* asleep whichever of the two ngspice takes for it. The function check
+* above has passed, so the lower output of a vector's DC solution awake
+* is the one that should stand low. It climbs from VSS and overshoots
+* while VRFP recovers from the load gates' charge, so the last sample
+* outside 10 % of the vector's swing is taken. It must come in the first
+* half of the 12 ns, so that the output is seen to stay settled for the
+* second half.
+set held_a = ( 0 1 0 1 )
+set held_b = ( 0 0 1 1 )
+set wake_worst = 0
+set wake_timed = 1
+if $logic_good = 0
+  set wake_timed = 0
+  echo "and2: wake_ns is not measured, because the function is wrong"
+end
+if $wake_timed > 0
+  foreach k 1 2 3 4
+    alter @vsela[dc] = $held_a[$k]
+    alter @vsela[pulse] = [ $held_a[$k] $held_a[$k] 0 31p 31p 1n 2n ]
+    alter @vselb[dc] = $held_b[$k]
+    alter @vselb[pulse] = [ $held_b[$k] $held_b[$k] 0 31p 31p 1n 2n ]
+    alter @vwake[dc] = 0
+    alter @vwake[pulse] = [ 0 1 100p 31p 31p 1 2 ]
+    tran 10p 12n
+
+    * Pick the output that stands low
+    if $dc_y[$k] < $dc_yn[$k]
+      set low_node = y
+      set low_level = $dc_y[$k]
+    else
+      set low_node = y_n
+      set low_level = $dc_yn[$k]
+    end
+
+    * Find the last sample outside the band
+    let band = 0.1 * abs($dc_y[$k] - $dc_yn[$k])
+    let distance = abs(v($low_node) - $low_level)
+    let outside = distance gt band
+    let last = vecmax(outside * vector(length(time)))
+    let halfway = time[length(time) - 1] / 2
+
+    * Refuse a start awake or an output that has not settled
+    if outside[0] = 0
+      set wake_timed = 0
+      echo "and2: $low_node stands within 10 % of its level awake before SLEEPB rises with A at $held_a[$k] and B at $held_b[$k], so the transient does not start from sleep and wake_ns is not measured"
+    else
+      if time[last] >= halfway
+        set wake_timed = 0
+        echo "and2: $low_node is outside 10 % of its swing in the second half of the transient with A at $held_a[$k] and B at $held_b[$k], so it is not seen to settle and wake_ns is not measured"
+      else
+        * Time the entry into the band from the SLEEPB edge
+        meas tran wake_edge when v(wake)=0.5 rise=1 > /dev/null
+        let next = last + 1
+        let entry = time[last] + (time[next] - time[last]) * (distance[last] - band) / (distance[last] - distance[next])
+        let settle_ns = (entry - wake_edge) * 1e9
+        let slowest = max($wake_worst, entry - wake_edge)
+        set wake_worst = $&slowest
+        echo "and2: $low_node settles $&settle_ns ns after SLEEPB rises with A at $held_a[$k] and B at $held_b[$k]"
+      end
+    end
+  end
+end
+if $wake_timed > 0
+  let wake_ns = $wake_worst * 1e9
+  echo "wake_ns = $&wake_ns"
+end
 .endc
 .end

@@ -87,6 +87,18 @@ set yn_mid = $&yn_mid
 set swing_y = $&swing_y
 set swing_yn = $&swing_yn
 
+* Keep the low output's level and the swing of each vector awake
+*
+* Y stands low with A at 0 and Y_N with A at 1.
+let wake_level_0 = v(y)[2]
+let wake_level_1 = v(y_n)[3]
+let wake_swing_0 = v(y_n)[2] - v(y)[2]
+let wake_swing_1 = v(y)[3] - v(y_n)[3]
+set wake_level = ( $&wake_level_0 $&wake_level_1 )
+set wake_swing = ( $&wake_swing_0 $&wake_swing_1 )
+set wake_node = ( y y_n )
+set wake_select = ( 0 1 )
+
 * Step A up and down with 31 ps edges
 *
 * A straight 31 ps edge has a 20 to 80 % slew of 18.6 ps, the smallest
@@ -183,6 +195,58 @@ if $bias_steady > 0
   else
     echo "buf: the output misses 90 % even at $f_fail GHz, below the search range"
   end
+end
+
+* Wake the buffer at each A and time the output that stands low
+*
+* Each transient starts from the operating point asleep with A held at
+* its MCML level, and SLEEPB rises over 31 ps at 100 ps, a CMOS edge as
+* fast as the input edges of the delay transient. The DC values are set
+* to the same held state, so the operating point is asleep whichever of
+* the two ngspice takes for it. The low output climbs from VSS and
+* overshoots while VRFP recovers from the load gates' charge, so the
+* last sample outside 10 % of the swing is taken. It must come in the
+* first half of the 12 ns, so that the output is seen to stay settled
+* for the second half.
+set wake_worst = 0
+set wake_timed = 1
+foreach k 1 2
+  alter @vsel[dc] = $wake_select[$k]
+  alter @vsel[pulse] = [ $wake_select[$k] $wake_select[$k] 0 31p 31p 1n 2n ]
+  alter @vwake[dc] = 0
+  alter @vwake[pulse] = [ 0 1 100p 31p 31p 1 2 ]
+  tran 10p 12n
+
+  * Find the last sample outside the band
+  let band = 0.1 * $wake_swing[$k]
+  let distance = abs(v($wake_node[$k]) - $wake_level[$k])
+  let outside = distance gt band
+  let last = vecmax(outside * vector(length(time)))
+  let halfway = time[length(time) - 1] / 2
+
+  * Refuse a start awake or an output that has not settled
+  if outside[0] = 0
+    set wake_timed = 0
+    echo "buf: $wake_node[$k] stands within 10 % of its level awake before SLEEPB rises with A at $wake_select[$k], so the transient does not start from sleep and wake_ns is not measured"
+  else
+    if time[last] >= halfway
+      set wake_timed = 0
+      echo "buf: $wake_node[$k] is outside 10 % of its swing in the second half of the transient with A at $wake_select[$k], so it is not seen to settle and wake_ns is not measured"
+    else
+      * Time the entry into the band from the SLEEPB edge
+      meas tran wake_edge when v(wake)=0.5 rise=1 > /dev/null
+      let next = last + 1
+      let entry = time[last] + (time[next] - time[last]) * (distance[last] - band) / (distance[last] - distance[next])
+      let settle_ns = (entry - wake_edge) * 1e9
+      let slowest = max($wake_worst, entry - wake_edge)
+      set wake_worst = $&slowest
+      echo "buf: $wake_node[$k] settles $&settle_ns ns after SLEEPB rises with A at $wake_select[$k]"
+    end
+  end
+end
+if $wake_timed > 0
+  let wake_ns = $wake_worst * 1e9
+  echo "wake_ns = $&wake_ns"
 end
 .endc
 .end

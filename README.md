@@ -147,7 +147,7 @@ In the same run VRFP settles at 0.339 V at tt and 0.206 V at ss, and VRFN at 0.5
 
 ## Characterisation
 
-The characteriser runs ngspice on the netlist that `signoff extract` writes, with the kit's corner libraries loaded as sign-off loads them. Each timing arc is one ngspice session that steps through all 25 points of its table with `alterparam`, on one thread and in a run folder of its own under `build/char`.
+The characteriser runs ngspice on the netlist that `signoff extract` writes, with the kit's corner libraries loaded as sign-off loads them, and with the configuration's bias fixture around every cell. Each timing arc runs on one thread in a run folder of its own under `build/char`. Every grid point is two transients, one for the rising and one for the falling edge of the related input, and each starts from the operating point of the level before its edge, so no edge starts from a cell that is still settling. The points change their sources and loads with `alter`, which needs no `reset`, and only the vectors that are read are saved.
 
 | item | value |
 |---|---|
@@ -161,11 +161,13 @@ The characteriser runs ngspice on the netlist that `signoff extract` writes, wit
 | internal energy | the supply's energy beyond its standing current, less half C V² of the load |
 | largest time step | 20 ps |
 
+An arc is run in two ngspice sessions. The first, the probe, runs the fastest slew at every load with a window of 2 ns plus 150 ps for each fF of load after each ramp. The time that the arc's outputs then take to come within 1 % of their swing of their settled levels, times 1.25 plus 0.2 ns, is the wait after each ramp of the other four slews at that load, because that time depends on the load and hardly on the slew. Every window must end with each output within 1 % of its swing of its settled level. A point that misses it runs again with twice its waits, and a point that still misses it after two such runs stops the characterisation.
+
 Each output's swing for the delay and slew thresholds runs between its settled levels, which two operating points of every arc give with the related input low and high. An MCML output can pass its final level and creep back over several nanoseconds, for example as the bias loop recovers, so a level read at the end of the transient window would shift the slew thresholds. Where the side states of a pin turn an output over in opposite senses, as in the XOR2, the arc is written as `non_unate` with the slowest edge of the side states at each point.
 
 An MCML cell draws its tail current whether or not it switches. The internal energy is therefore negative, and it cancels the load energy that a timing tool adds at every output edge. A delay at a slow input edge can be negative, because the output passes the middle of its own swing before the input reaches the middle of its swing.
 
-The own benches `benches/buf.sp`, `benches/and2.sp` and `benches/xor2.sp` are written apart from the characteriser. Each measures swing over every input vector, currents, the slowest delay at a fan-out of two cells of its own kind and the toggle rate. A two-level cell's outputs drive one load on its A pair and one on its B pair, each with its other input at 1, and its delay and toggle rate are the worst over the edges of A and of B. `tests/hand.test` compares those figures with hand calculations and second simulations, among them the tail's drain-source voltage of each two-level cell at ss against VDD less the lower device's VGS.
+The own benches `benches/buf.sp`, `benches/and2.sp` and `benches/xor2.sp` are written apart from the characteriser. Each measures swing over every input vector, currents, the slowest delay at a fan-out of two cells of its own kind and the toggle rate. A two-level cell's outputs drive one load on its A pair and one on its B pair, each with its other input at 1, and its delay and toggle rate are the worst over the edges of A and of B. Each bench also wakes its cell from sleep at every input vector, with the inputs held at MCML levels and SLEEPB rising from VSS to VDD in 31 ps, and prints `wake_ns`, the largest time from the 50 % point of SLEEPB until the output that should stand low stays within 10 % of the vector's DC swing of its DC level awake. That output overshoots while VRFP recovers from the load gates' charge, so it settles well after it first reaches its level. No `wake_ns` is printed when the output leaves that band in the second half of the 12 ns transient. `tests/hand.test` compares those figures with hand calculations and second simulations, among them the tail's drain-source voltage of each two-level cell at ss against VDD less the lower device's VGS, and the buffer's `wake_ns` at tt against transients of its own.
 
 ## Slice template
 
