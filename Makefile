@@ -78,6 +78,7 @@ datasheets:
 		tclsh tcl/char/write_datasheet.tcl -slew_ps $(SLEW_PS) $(if $(LOAD_FF),-load_ff $(LOAD_FF)) \
 			$$c "$(SIGNOFF_RUN)" doc/datasheets/$$c.rst || exit 1; \
 	done
+	tclsh tcl/char/write_bias_datasheet.tcl "$(SIGNOFF_RUN)" doc/datasheets/mcml_bias_1.rst
 
 # Time one stage of the tests
 stage = start=$$(date +%s); $(2); status=$$?; \

@@ -33,10 +33,28 @@ namespace eval mcml::char {
         {sleep {sleep current} sleep_na nA nA greatest {tt %s_sleep_na ss %s_sleep_na}}
         {delay {delay, fan-out of two} delay_ps ps ps greatest {tt %s_delay_ps ss %s_delay_ps}}
         {toggle {maximum toggle rate} toggle_ghz GHz GHz least {tt %s_toggle_ghz ss %s_toggle_ghz}}
+        {wake {wake-up settling time, low output within 10 % of the swing} wake_ns ns ns greatest {tt %s_wake_ns ss %s_wake_ns}}
     }
 
     # Columns of values.csv, in order
     variable value_columns {row where value unit netlist}
+
+    # Measured quantities of the bias cell: label, spec row, figure of the
+    # bias bench, unit shown and which value a corner keeps
+    variable bias_quantities {
+        {{replica swing error against 0.40 V} bias_swing swing_error_pct % greatest}
+        {{phase margin of the VRFP loop, one buffer} bias_stability_small pm_small_deg ° least}
+        {{phase margin of the VRFP loop, 64 buffers} bias_stability_large pm_large_deg ° least}
+        {{deep-sleep wake-up, VRFP and VRFN within 5 mV} bias_wake wake_ns ns greatest}
+        {{group wake-up, VRFP within 5 mV} bias_group_wake group_wake_ns ns greatest}
+        {{deep-sleep current over awake current, VDD and IREF} bias_sleep sleep_ratio A/A greatest}
+    }
+
+    # Signal level of each pin of the bias cell
+    variable bias_pin_levels [dict create \
+        IREF {analog, 10 µA flows into the pin} SLEEPB {CMOS, low for deep sleep} \
+        VRFP {analog, load bias of the group} VRFN {analog, tail bias of the group} \
+        VDD power VSS ground]
 }
 
 # Return the kit's Liberty file of each corner
@@ -384,7 +402,7 @@ proc mcml::char::datasheet {name settings} {
     set netlist "the netlist extracted from the layout"
     lappend lines "Every figure in this section was measured in $run_name, by signoff [dict get $run version] on $netlist. That run ended SIGNOFF [dict get $run verdict]." ""
     set described [lmap corner $corners {describe_corner $corner}]
-    lappend lines "[join $described { }] Where a row was measured at more than one point of a corner, the table gives the least swing and toggle rate and the greatest current and delay." ""
+    lappend lines "[join $described { }] Where a row was measured at more than one point of a corner, the table gives the least swing and toggle rate and the greatest current, delay and wake-up settling time." ""
     set header [list Quantity Figure Unit {*}$corners]
     set rows [list $header]
     foreach quantity $quantities {
@@ -399,6 +417,7 @@ proc mcml::char::datasheet {name settings} {
     foreach note $other_netlists {
         lappend lines "Note that $note, not on the extracted layout." ""
     }
+    lappend lines "After SLEEPB rises, a block must wait for the wake-up settling time before it clocks data, because the SLEEPB arc in the Liberty files ends at 50 % of the swing and is therefore shorter." ""
     lappend lines "The cell covers [significant $area 4] µm² (figure ``$name.area_um2`` of the same run)." ""
 
     # Compare with the kit's cell
@@ -444,5 +463,277 @@ proc mcml::char::datasheet {name settings} {
         lappend rows $row
     }
     lappend lines {*}[rst_table [list 20 10 {*}[lrepeat [expr {2 * [llength $corners]}] 15]] $rows]
+    return "[join $lines \n]\n"
+}
+
+# Return the value of one line of a limits file
+#
+# Only the plain forms of the limits file are taken: a string, a number,
+# a boolean and an array on one line. Anything else fails, so that no
+# limit is lost to a line the reader cannot follow.
+proc mcml::char::toml_value {text where} {
+    set string {"(?:[^"\\]|\\.)*"}
+    set number {[+-]?[0-9]+(?:\.[0-9]+)?(?:[eE][+-]?[0-9]+)?}
+    if {[regexp "^$string\$" $text]} {
+        return [subst -nocommands -novariables [string range $text 1 end-1]]
+    }
+    if {[regexp "^$number\$" $text]} {
+        return [finite "$where value" $text]
+    }
+    if {$text in {true false}} {
+        return $text
+    }
+
+    # Split a one-line array
+    if {[regexp {^\[(.*)\]$} $text -> body]} {
+        set items {}
+        set rest [string trim $body]
+        while {$rest ne ""} {
+            if {![regexp "^($string|$number)\\s*(?:,\\s*|\$)(.*)\$" $rest -> item rest]} {
+                error "$where has the array '$text', which cannot be read at '$rest'"
+            }
+            lappend items [toml_value $item $where]
+        }
+        return $items
+    }
+    error "$where has the value '$text', which is no string, number, boolean or one-line array"
+}
+
+# Read the spec rows of a limits file
+#
+# The result maps each row's name to its keys (figure, min, max, unit,
+# corners and the rest).
+proc mcml::char::read_limits {path} {
+    set text [read_text $path "the specification"]
+    set specs [dict create]
+    set starts [dict create]
+    set table {}
+    set count 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+
+        # Skip blanks and comments
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+
+        # Open a table
+        if {[regexp {^\[\[([A-Za-z0-9_.-]+)\]\]$} $line -> table] || [regexp {^\[([A-Za-z0-9_.-]+)\]$} $line -> table]} {
+            if {$table eq "spec"} {
+                incr count
+                dict set specs $count {}
+                dict set starts $count $number
+            }
+            continue
+        }
+
+        # Read a key and its value
+        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.*)$} $line -> key value]} {
+            error "$path line $number cannot be read: '$line'"
+        }
+        set value [toml_value $value "$path line $number"]
+        if {$table eq "spec"} {
+            if {[dict exists $specs $count $key]} {
+                error "$path line $number gives '$key' twice in one spec row"
+            }
+            dict set specs $count $key $value
+        }
+    }
+
+    # Index the rows by name
+    set rows [dict create]
+    dict for {count entry} $specs {
+        if {![dict exists $entry name]} {
+            error "the spec row at $path line [dict get $starts $count] has no name"
+        }
+        set name [dict get $entry name]
+        if {[dict exists $rows $name]} {
+            error "$path gives the spec row $name twice"
+        }
+        dict set rows $name $entry
+    }
+    return $rows
+}
+
+# Return a spec row that holds a figure at every corner
+proc mcml::char::spec_row {limits path row figure corners} {
+    if {![dict exists $limits $row]} {
+        error "the specification $path has no row $row"
+    }
+    set entry [dict get $limits $row]
+    if {![dict exists $entry figure] || [dict get $entry figure] ne $figure} {
+        error "the spec row $row of $path is not of the figure $figure"
+    }
+    if {![dict exists $entry unit]} {
+        error "the spec row $row of $path has no unit"
+    }
+    if {[dict exists $entry corners]} {
+        foreach corner $corners {
+            if {$corner ni [dict get $entry corners]} {
+                error "the spec row $row of $path does not hold at $corner"
+            }
+        }
+    }
+    return $entry
+}
+
+# Format a limit as short as it is exact, small ones with an exponent
+proc mcml::char::limit_number {value} {
+    if {$value == 0 || abs($value) >= 1e-3} {
+        return [format %g $value]
+    }
+    set text [format %e $value]
+    regsub {\.?0+e} $text e text
+    regsub {e([+-])0*([0-9])} $text {e\1\2} text
+    return $text
+}
+
+# Describe the limit of a spec row in words
+proc mcml::char::limit_words {row entry} {
+    set low [dict exists $entry min]
+    set high [dict exists $entry max]
+    if {$low && $high} {
+        return "from [limit_number [dict get $entry min]] to [limit_number [dict get $entry max]]"
+    }
+    if {$low} {
+        return "at least [limit_number [dict get $entry min]]"
+    }
+    if {$high} {
+        return "at most [limit_number [dict get $entry max]]"
+    }
+    error "the spec row $row has no limit"
+}
+
+# Format a number with a count of significant digits, small ones with an exponent
+proc mcml::char::plain_number {value digits} {
+    if {$value == 0 || abs($value) >= 1e-3} {
+        return [significant $value $digits]
+    }
+    set text [format %.[expr {$digits - 1}]e $value]
+    regsub {e([+-])0*([0-9])} $text {e\1\2} text
+    return $text
+}
+
+# Return a path inside the project relative to its root
+proc mcml::char::project_path {path root} {
+    set full [file normalize $path]
+    set base [file normalize $root]
+    if {[string match $base/* $full]} {
+        return [string range $full [string length $base/] end]
+    }
+    return $path
+}
+
+# Write the datasheet of the bias cell from one named sign-off run
+#
+# The settings are run_name, report, values, libs (a Liberty file of
+# each corner, of which the first gives the pins), limits (the locked
+# specification), root and generator.
+proc mcml::char::bias_datasheet {settings} {
+    variable bias_quantities
+    variable bias_pin_levels
+    set name mcml_bias_1
+    set corners [corner_names]
+    set run [read_run [dict get $settings report] [dict get $settings values]]
+    set run_name [string trim [dict get $settings run_name]]
+    if {$run_name eq ""} {
+        error "the sign-off run has no name"
+    }
+    set limits_path [dict get $settings limits]
+    set limits [read_limits $limits_path]
+
+    # Read the pins from the library that the run judged
+    set typical [lindex $corners 0]
+    if {![dict exists $settings libs $typical]} {
+        error "no Liberty file of $name is given for the $typical corner"
+    }
+    set path [dict get $settings libs $typical]
+    check_judged $run $path [dict get $settings root]
+    set cell [liberty_cell [read_liberty $path] $name]
+    set pins [concat [liberty_groups $cell pin] [liberty_groups $cell pg_pin]]
+    set pin_names [lmap pin $pins {lindex [dict get $pin args] 0}]
+    if {[lsort $pin_names] ne [lsort [dict keys $bias_pin_levels]]} {
+        error "$name in $path has the pins [join $pin_names {, }], not [join [dict keys $bias_pin_levels] {, }]"
+    }
+
+    # Gather the measured values and limits
+    set measured [dict create]
+    set limit_text [dict create]
+    set other_netlists {}
+    foreach quantity $bias_quantities {
+        lassign $quantity label row figure shown choice
+        set entry [spec_row $limits $limits_path $row bias.$figure $corners]
+        dict set limit_text $row [limit_words $row $entry]
+        foreach corner $corners {
+            set found [run_value $run $row $corner $choice [dict get $entry unit]]
+            dict set measured $row $corner [dict get $found value]
+            if {[dict get $found netlist] ne "layout"} {
+                lappend other_netlists "$row at $corner was measured on the [dict get $found netlist] netlist"
+            }
+        }
+    }
+    set area [run_figure $run $name.area_um2]
+
+    # Head the sheet
+    set lines [list ".. Generated by [dict get $settings generator] from the sign-off run named in it" ""]
+    lappend lines {*}[rst_heading $name =]
+    set text "``$name`` sets the bias voltages VRFP and VRFN of one sleep group of MCML cells. It has no logic"
+    if {[has_attribute $cell dont_use] && [attribute $cell dont_use] eq "true"} {
+        append text ", and its Liberty cell is marked ``dont_use``"
+    }
+    lappend lines "$text." ""
+
+    # Describe the function
+    lappend lines {*}[rst_heading Function -]
+    lappend lines "The cell sinks 10 µA at IREF into a reference diode and mirrors it up five times into a diode of one unit tail, whose gate is VRFN. A replica of one unit (a unit load with its gate on VRFP over a two-level stack of fully switched devices and a unit tail on VRFN) is held one swing of 0.40 V below VDD by an amplifier that drives VRFP. Every cell of the group takes its load bias from VRFP and its tail bias from VRFN." ""
+
+    # List the pins
+    lappend lines {*}[rst_heading Pins -]
+    set rows [list {Pin Direction Level}]
+    foreach pin $pins {
+        set pin_name [lindex [dict get $pin args] 0]
+        if {[dict get $pin type] eq "pg_pin"} {
+            set direction supply
+        } else {
+            set direction [attribute $pin direction]
+        }
+        lappend rows [list "``$pin_name``" $direction [dict get $bias_pin_levels $pin_name]]
+    }
+    lappend lines {*}[rst_table {20 30 50} $rows] ""
+    lappend lines "The SLEEPB track of the cell lies at the height of the slices' SLEEPB track, so a block must not bridge the bias cell's track piece to a neighbouring slice's." ""
+
+    # Give the modes and the sleep order
+    lappend lines {*}[rst_heading Modes -]
+    set rows [list {Mode {SLEEPB of the group} {SLEEPB of the bias cell} Current}]
+    lappend rows {active high high {the cells' tails plus the bias cell's own}}
+    lappend rows {{light sleep} low high {the bias cell only}}
+    lappend rows {{deep sleep} low low {leakage only, IREF blocked}}
+    lappend lines {*}[rst_table {20 20 20 40} $rows] ""
+    lappend lines "While the bias cell's SLEEPB is low, a footer under the reference diode and its mirror is off, so IREF has no path to VSS. VRFN is then pulled to VSS and VRFP to VDD, and the cell draws only leakage." ""
+    lappend lines "The bias cell may enter deep sleep only after its group's SLEEPB is low, and it must be awake again no later than the group. A cell that is awake while its bias cell sleeps sees VRFP at VDD and VRFN at VSS, so both its outputs stand near VDD and its level is invalid. The bias cell's SLEEPB is a net of its own and must not be joined to the SLEEPB of its group." ""
+
+    # Give the measured table
+    lappend lines {*}[rst_heading "Measured performance" -]
+    lappend lines "Every figure in this section was measured in $run_name, by signoff [dict get $run version] on the netlist extracted from the layout. That run ended SIGNOFF [dict get $run verdict]." ""
+    set described [lmap corner $corners {describe_corner $corner}]
+    lappend lines [join $described { }] ""
+    lappend lines "The bias bench ``benches/bias.sp`` runs the cell with a group of 64 buffers on its bias nets. The deep-sleep wake-up is timed from the bias cell's SLEEPB with the group asleep, and the group wake-up from the group's SLEEPB with the bias cell awake. ``benches/bias_loop.tcl`` breaks the VRFP loop at the replica load's gate and reads its phase margin with one buffer and with the full group." ""
+    lappend lines "The limits are the rows of the locked specification ``[project_path $limits_path [dict get $settings root]]``. Where a row was measured at more than one point of a corner, the table gives the least phase margin and the greatest value of every other quantity." ""
+    set rows [list [list Quantity Figure Unit Limit {*}$corners]]
+    foreach quantity $bias_quantities {
+        lassign $quantity label row figure shown
+        set cells [list $label "``bias.$figure``" $shown [dict get $limit_text $row]]
+        foreach corner $corners {
+            lappend cells [plain_number [dict get $measured $row $corner] 3]
+        }
+        lappend rows $cells
+    }
+    lappend lines {*}[rst_table [list 35 20 10 15 {*}[lrepeat [llength $corners] 10]] $rows] ""
+    foreach note $other_netlists {
+        lappend lines "Note that $note, not on the extracted layout." ""
+    }
+    lappend lines "The cell covers [significant $area 4] µm² (figure ``$name.area_um2`` of the same run)."
     return "[join $lines \n]\n"
 }
