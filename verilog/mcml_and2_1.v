@@ -18,10 +18,10 @@ module mcml_and2_1 (A, A_N, B, B_N, Y, Y_N, SLEEPB, VRFP, VRFN);
   specify
     (A => Y) = (0.069, 0.102);
     (B => Y) = (0.105, 0.173);
-    (SLEEPB => Y) = (0.458, 0.576);
+    (SLEEPB => Y) = (0.458, 0.577);
     (A => Y_N) = (0.057, 0.091);
     (B => Y_N) = (0.099, 0.180);
-    (SLEEPB => Y_N) = (0.452, 0.688);
+    (SLEEPB => Y_N) = (0.452, 0.690);
   endspecify
 endmodule
 `endcelldefine

@@ -20,10 +20,10 @@ module mcml_xor2_1 (A, A_N, B, B_N, Y, Y_N, SLEEPB, VRFP, VRFN);
   specify
     (A => Y) = (0.062, 0.104);
     (B => Y) = (0.112, 0.192);
-    (SLEEPB => Y) = (0.527, 0.616);
+    (SLEEPB => Y) = (0.527, 0.617);
     (A => Y_N) = (0.057, 0.097);
     (B => Y_N) = (0.107, 0.182);
-    (SLEEPB => Y_N) = (0.520, 0.613);
+    (SLEEPB => Y_N) = (0.520, 0.615);
   endspecify
 endmodule
 `endcelldefine
