@@ -145,6 +145,14 @@ test integral-standing {the standing value is taken out} -body {
     mcml::char::excess_integral [wave {0 1 2 3} {2 3 1 1}] v(y) 0 3
 } -result 2.5
 
+test integral-given {a given standing value is taken out in place of the one at the stop} -body {
+    list [mcml::char::excess_integral [wave {0 1 2 3} {2 3 2 1.5}] v(y) 0 3 1] [mcml::char::excess_integral [wave {0 1 2 3} {2 3 2 1.5}] v(y) 0 3]
+} -result {3.75 2.25}
+
+test integral-garbled {a standing value that is not a number fails} -body {
+    mcml::char::excess_integral [wave {0 1 2 3} {2 3 1 1}] v(y) 0 3 abc
+} -returnCodes error -result {the standing value 'abc' of v(y) is not a number}
+
 test integral-order {an integral needs its stop after its start} -body {
     mcml::char::excess_integral [wave {0 1 2} {0 1 1}] v(y) 2 1
 } -returnCodes error -match glob -result {*stop after its start}
@@ -655,9 +663,9 @@ test estimate-sessions {the buffer has one pair arc and two SLEEPB arcs} -body {
     estimate::sessions buf
 } -result {1 2}
 
-test estimate-measured {the cost of a transient counts every job's time} -body {
+test estimate-measured {the cost of a point counts every job's time} -body {
     set run [estimate::measured [fake_times {{c/tt/static 1000 c/tt/A 24000}}]]
-    list [dict get $run transients] [dict get $run seconds] [dict get $run each]
+    list [dict get $run points] [dict get $run seconds] [dict get $run each]
 } -result {25 25.0 1.0}
 
 test estimate-garbled {a garbled job time fails} -body {
@@ -668,11 +676,11 @@ test estimate-missing {a run without its times fails} -body {
     estimate::measured [file join $root build char_tests no_such_run]
 } -returnCodes error -match glob -result {cannot read file *times.tcl*}
 
-test estimate-none {a run with no transient fails} -body {
+test estimate-none {a run with no point of an arc fails} -body {
     estimate::measured [fake_times {{c/tt/static 1000}}]
-} -returnCodes error -match glob -result {*holds no transient}
+} -returnCodes error -match glob -result {*holds no point of an arc}
 
-test estimate-library {today's three logic cells count the transients that they run} -body {
+test estimate-library {today's three logic cells count the points that they run} -body {
     set rows [estimate::library]
     lmap cell {mcml_buf_1 mcml_and2_1 mcml_xor2_1} {lindex [lsearch -inline -index 0 $rows $cell] 3}
 } -result {150 300 400}

@@ -125,15 +125,20 @@ proc mcml::char::crossing {wave name level direction start {stop Inf}} {
 
 # Return the integral of a column between two times
 #
-# The standing value, taken at the stop time, is removed first, so the
-# result is the charge that a source gave beyond its steady current.
-proc mcml::char::excess_integral {wave name start stop} {
+# The standing value is removed first, so the result is the charge that
+# a source gave beyond its steady current. It is taken at the stop time
+# unless it is given, as the operating point after an edge gives it.
+proc mcml::char::excess_integral {wave name start stop {standing {}}} {
     if {$stop <= $start} {
         error "an integral needs a stop after its start"
     }
     set times [column $wave time]
     set values [column $wave $name]
-    set standing [value_at $wave $name $stop]
+    if {$standing eq ""} {
+        set standing [value_at $wave $name $stop]
+    } elseif {![string is double -strict $standing] || $standing != $standing} {
+        error "the standing value '$standing' of $name is not a number"
+    }
     set total 0.0
     set n [llength $times]
     set previous_t $start
@@ -151,7 +156,8 @@ proc mcml::char::excess_integral {wave name start stop} {
         set previous_t $t
         set previous_v $v
     }
-    set total [expr {$total + $previous_v / 2.0 * ($stop - $previous_t)}]
+    set last [expr {[value_at $wave $name $stop] - $standing}]
+    set total [expr {$total + ($last + $previous_v) / 2.0 * ($stop - $previous_t)}]
     return $total
 }
 

@@ -128,12 +128,15 @@ proc mcml::char::settled_levels {printed spec} {
 # Measure the two edges of one grid point
 #
 # The waves and the windows map each input edge, rise and fall, to its
-# transient and to the start and end of its window.
+# transient and to the start and end of its window. Each transient
+# starts from the operating point that the other edge ends at, so its
+# first sample gives the other edge's standing currents.
 proc mcml::char::measure_point {waves spec arc vdd ramp windows levels} {
     set found [dict create]
-    foreach input {rise fall} {
+    foreach input {rise fall} other {fall rise} {
         lassign [dict get $windows $input] start end
-        set edge [measure_edge [dict get $waves $input] $spec $arc $vdd $ramp $input $start $end $levels]
+        set after [dict get $waves $other]
+        set edge [measure_edge [dict get $waves $input] $spec $arc $vdd $ramp $input $start $end $levels $after]
         dict for {key value} $edge {
             dict set found $key $input $value
         }
@@ -163,8 +166,11 @@ proc mcml::char::measure_point {waves spec arc vdd ramp windows levels} {
 # before the related input moves to the level after it, and the output
 # must be back at its settled level when the window ends. The result
 # holds the edges, the energy that the supply gave beyond its standing
-# current, and the charge that each input source gave.
-proc mcml::char::measure_edge {wave spec arc vdd ramp input start end levels} {
+# current, and the charge that each input source gave. The standing
+# currents are the first samples of the wave after, which starts from
+# the operating point that this edge ends at, because a current read at
+# the end of a short window can still be decaying.
+proc mcml::char::measure_edge {wave spec arc vdd ramp input start end levels after} {
     variable settled_share
     set reference [expr {$start + $ramp / 2.0}]
     set found [dict create]
@@ -184,11 +190,12 @@ proc mcml::char::measure_edge {wave spec arc vdd ramp input start end levels} {
     }
 
     # Take the supply's energy and each input's charge
-    set charge [excess_integral $wave "i(vsupply)" $start $end]
+    set first [lindex [column $after time] 0]
+    set charge [excess_integral $wave "i(vsupply)" $start $end [value_at $after "i(vsupply)" $first]]
     dict set found energy [expr {-$vdd * $charge}]
     foreach pin [input_pins $spec] {
         set name "i([source_name $pin])"
-        dict set found charge $pin [expr {-[excess_integral $wave $name $start $end]}]
+        dict set found charge $pin [expr {-[excess_integral $wave $name $start $end [value_at $after $name $first]]}]
     }
     return $found
 }
