@@ -26,7 +26,7 @@ namespace eval estimate {
     # Constraint searches of the latch: setup and hold of a rising and
     # a falling D, recovery and removal of SLEEPB, each over a 3 by 3
     # table of slews, and the CK pulse width over 3 slews, each point a
-    # bisection of 8 transients
+    # bisection of 8 points
     variable searches {setup 2 hold 2 recovery 1 removal 1}
     variable search_points 9
     variable width_points 3
@@ -54,12 +54,13 @@ proc estimate::sessions {function} {
     return [list $pair $other]
 }
 
-# Return the transients of the whole planned library
+# Return the grid points of the whole planned library
 #
+# A point is one grid point of an arc with a rising and a falling edge.
 # Each row gives a cell, its pair arcs and other arcs at one corner, and
-# its transients at every corner twice: with the arcs from both pins of
-# a pair read from the same transients, and with a transient of their
-# own for each pin, which is the larger of the two models.
+# its points at every corner twice: with the arcs from both pins of a
+# pair read from the same points, and with points of their own for each
+# pin, which is the larger of the two models.
 proc estimate::library {} {
     variable planned
     variable latch_pair_arcs
@@ -90,11 +91,11 @@ proc estimate::library {} {
 
 # Return the measured cost of a characterisation run
 #
-# The result holds the run's transients, its job time in s summed over
-# its jobs, and that time for each transient.
+# The result holds the run's points, its job time in s summed over its
+# jobs, and that time for each point.
 proc estimate::measured {rundir} {
     set times [mcml::char::read_dict [file join $rundir times.tcl]]
-    set transients 0
+    set count 0
     set seconds 0.0
     dict for {folder ms} $times {
         if {![string is double -strict $ms] || $ms < 0} {
@@ -104,19 +105,19 @@ proc estimate::measured {rundir} {
         set job [mcml::char::read_dict [file join $rundir $folder job.tcl]]
         if {[dict get $job kind] eq "arc"} {
             set result [mcml::char::read_dict [file join $rundir $folder result.tcl]]
-            incr transients [dict size [dict get $result points]]
+            incr count [dict size [dict get $result points]]
         }
     }
-    if {$transients == 0} {
-        error "$rundir holds no transient"
+    if {$count == 0} {
+        error "$rundir holds no point of an arc"
     }
-    return [dict create transients $transients seconds $seconds each [expr {$seconds / $transients}]]
+    return [dict create points $count seconds $seconds each [expr {$seconds / $count}]]
 }
 
 # Print the count and the estimate
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 1 || [llength $argv] > 2} {
-        puts stderr "usage: tclsh tcl/char/estimate.tcl RUNDIR \[SECONDS_PER_TRANSIENT\]"
+        puts stderr "usage: tclsh tcl/char/estimate.tcl RUNDIR \[SECONDS_PER_POINT\]"
         exit 2
     }
     lassign $argv rundir slowest
@@ -124,26 +125,26 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "no estimate: $run"
         exit 1
     }
-    puts [format "measured: %d transients in %.0f s of jobs, %.3f s each" \
-        [dict get $run transients] [dict get $run seconds] [dict get $run each]]
+    puts [format "measured: %d points in %.0f s of jobs, %.3f s each" \
+        [dict get $run points] [dict get $run seconds] [dict get $run each]]
     set shared 0
     set total 0
     foreach row [estimate::library] {
         lassign $row cell pair other same own
-        puts [format "%-16s %3d pair arcs %3d other arcs %6d transients, %6d with a transient a pin" $cell $pair $other $same $own]
+        puts [format "%-16s %3d pair arcs %3d other arcs %6d points, %6d with points for each pin" $cell $pair $other $same $own]
         incr shared $same
         incr total $own
     }
-    puts "full library: $shared transients, $total with a transient a pin"
+    puts "full library: $shared points, $total with points for each pin"
     set costs [list [dict get $run each]]
     if {$slowest ne ""} {
         if {![string is double -strict $slowest] || $slowest <= 0} {
-            puts stderr "'$slowest' is not a positive time for a transient"
+            puts stderr "'$slowest' is not a positive time for a point"
             exit 2
         }
         lappend costs $slowest
     }
     foreach each $costs {
-        puts [format "at %.3f s a transient on 2 workers: %.0f s" $each [expr {$total * $each / 2.0}]]
+        puts [format "at %.3f s a point on 2 workers: %.0f s" $each [expr {$total * $each / 2.0}]]
     }
 }
