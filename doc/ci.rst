@@ -3,7 +3,7 @@ CI stage times
 
 ``.ci/run`` prints the time of each stage as it ends. The table below keeps the times of one run against the budgets that the plan sets for the full library on 2 cores.
 
-The run is ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of commit ec05949, with a copy of the shared folder beside it, on 23 December 2026. ``taskset`` confined the run to 2 of the machine's 8 cores, so ``make`` started 2 characterisation workers. The run ended with ``SIGNOFF OPEN`` and ``CI PASSED``, with 491 tests passed, none failed and 9 listed misses.
+The run is ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of commit 39011a7, with a copy of the shared folder beside it, on 23 December 2026. ``taskset`` confined the run to 2 of the machine's 8 cores, so ``make`` started 2 characterisation workers. The run ended with ``SIGNOFF OPEN`` and ``CI PASSED``, with 586 tests passed, none failed and 9 listed misses.
 
 .. list-table::
    :header-rows: 1
@@ -15,19 +15,19 @@ The run is ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean 
      - Budget on 2 cores
    * - tool and kit checks
      - ``setup``
-     - 2 s
+     - 1 s
      - none
    * - GDS, LEF and CDL of every cell
      - ``layouts``
-     - 7 s
+     - 6 s
      - 2 min
    * - ``signoff extract`` of every cell
      - ``extracted``
-     - 8 s
+     - 7 s
      - 2 min
    * - characterisation at tt and ss
      - ``liberty``
-     - 755 s
+     - 481 s
      - 10 min
    * - Verilog models
      - ``models``
@@ -35,19 +35,189 @@ The run is ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean 
      - part of characterisation
    * - tcltest suites
      - ``suites``
-     - 121 s
+     - 169 s
      - 8 min
    * - ``signoff run``, whole
      - ``signoff``
-     - 376 s
+     - 378 s
      - 25 min
    * - demonstrator place and route, and its extraction
      - none yet
      - not run
      - 6 min
 
-The library holds four cells: ``mcml_buf_1``, ``mcml_and2_1``, ``mcml_xor2_1`` and the bias cell ``mcml_bias_1``. The characterisation runs 42 ngspice sessions. Each logic cell has one static session and one session for every arc at each corner (3 arcs for the buffer, 6 for the AND2 and 8 for the XOR2), with 25 transients in each arc, 850 transients in all, and the bias cell adds one static session at each corner. Every transient simulates the bias cell as the fixture. The stage took 755 s, which is over the 10-minute budget with 4 of the plan's 12 cells built, and the plan's 3,200 transients would take about 47 minutes at that rate. This stands in ``signoff/pending`` as ``plan:budget:characterisation``.
+Within ``signoff run``, the logic check took 323 s, the specification rows 325 s, the arcs check 356 s, the abutment check 64 s, the DRC 49 s and the two planted faults 20 s. The checks run in parallel, so their times add up to more than the stage. The whole of ``.ci/run`` took about 17 minutes.
 
-The largest time step of a transient is 20 ps. Before this run it was 10 ps. Both steps were run on the XOR2's B arc at ss at four grid points (input slews of 10 and 200 ps, loads of 2 and 40 fF) on this machine on 23 December 2026, with other jobs sharing it. The 20 ps step gave delays within 0.3 ps and slews within 0.7 ps of the 10 ps step, and took 9 s against 23 s.
+Characterisation
+----------------
 
-Within ``signoff run``, the logic check and the specification rows took 358 s each, the arcs check 360 s, the abutment check 72 s, the DRC 54 s and the two planted faults 16 s. The checks run in parallel, so their times add up to more than the stage. The whole of ``.ci/run`` took about 21 minutes.
+The library holds four cells: ``mcml_buf_1``, ``mcml_and2_1``, ``mcml_xor2_1`` and the bias cell ``mcml_bias_1``. The characterisation runs 42 jobs. Each logic cell has one static job and one job for every arc at each corner (3 arcs for the buffer, 6 for the AND2 and 8 for the XOR2), and the bias cell has one static job at each corner. An arc job runs 25 grid points, 850 points in all, and a point is a rising and a falling edge of the related input, each a transient of its own. Every transient simulates the bias cell as the fixture.
+
+An arc job runs its probe of the fastest slew at every load in one ngspice session and its other 20 points in a second. In the run above, the XOR2's A arc at ss with B at 0 ran one point again with twice its waits in a third session.
+
+The cost of a point is the time of all jobs, summed over both workers, over the number of points. ``tclsh tcl/char/estimate.tcl build/char`` prints it from the job times that the characteriser keeps in ``build/char/times.tcl``. For the runs without that file, it is twice the stage time over the points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Run, on 2 cores
+     - Method
+     - Stage
+     - Cost of a point
+   * - the run above, clean clone of 39011a7, 23 December 2026
+     - present
+     - 481 s
+     - 1.130 s
+   * - ``.ci/run`` on a clean clone of c269b2e on the same machine, 23 December 2026
+     - present, standing currents at the window's end
+     - 417 s
+     - 0.979 s
+   * - ``make layouts extracted`` and ``make liberty WORKERS=2`` under ``taskset -c 0,1`` on a clean clone of 23b0c51 on the same machine, 23 December 2026
+     - earlier
+     - 704 s
+     - 1.66 s
+   * - ``.ci/run`` on a clean clone of ec05949, 23 December 2026
+     - earlier
+     - 755 s
+     - 1.78 s
+
+The first two runs differ by 15 % with almost the same method on the same machine, so you should read each figure to about that spread.
+
+Where a transient spends its time
+---------------------------------
+
+``tclsh tcl/char/profile.tcl mcml_xor2_1 ss B_A0_SLEEPB1 build/profile`` at commit c269b2e runs the XOR2's B arc at ss as one ngspice session of all 25 points, each edge with the full window of its load as the probe has it, and then the same deck with one part changed at a time. It ran on one core of the machine above on 23 December 2026 while other jobs used other cores. One point of two edges took 1.116 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Part of one point
+     - Time
+     - Share
+   * - model loading and the two settled-level operating points, shared by 25 points
+     - 0.028 s
+     - 3 %
+   * - the operating points of its two transients
+     - 0.251 s
+     - 22 %
+   * - the two transients
+     - 0.837 s
+     - 75 %
+   * - of the transients, the second half of every settling window
+     - 0.340 s
+     - 30 %
+   * - the fixture's devices, in the operating points and the transients
+     - 0.796 s
+     - 71 %
+
+The same run gave the cost of the changes that the characteriser does not make.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Change
+     - Time added to a point
+     - Share
+   * - a reset before each transient, as ``alterparam`` needs
+     - 0.638 s
+     - 57 %
+   * - every vector saved
+     - 0.115 s
+     - 10 %
+   * - a largest time step of 10 ps in place of 20 ps
+     - 0.835 s
+     - 75 %
+   * - VRFP and VRFN held at the fixture's operating point, with no fixture
+     - −0.796 s
+     - −71 %
+
+Holding VRFP and VRFN at their operating point would remove most of the cost, but it moves the slew of Y_N rising at 200 ps and 20 fF by 26.05 ps (3.40 %) in the same run, because the fixture's loop answers every edge of the cell. It is therefore not used.
+
+How the method keeps its accuracy
+---------------------------------
+
+The characteriser changes its points by ``alter`` with no reset, saves only the vectors that it reads, and starts every edge from the operating point of the level before it. It waits after each ramp as long as the probe of the fastest slew at that load took to settle, times 1.25 plus 0.2 ns, and refuses a window that ends with an output more than 1 % of its swing from its settled level, which it runs again with twice its waits. It takes each edge's standing currents from the operating point that the edge ends at.
+
+Two cases of ``tests/hand.test`` compare the method with the earlier one. In the run above, ``hand-char-method-ss`` ran the XOR2's B arc at ss at 80 ps and 40 fF, a point that takes its waits from the probe, and its 8 delays and slews came within 0.41 ps of the earlier method. ``hand-char-settled-ss`` ran the XOR2's A arc at ss at 500 ps and 2 fF, where the earlier method started its falling edge before the outputs had settled, and its 8 delays and slews came within 0.01 ps of the earlier method with windows four times as long. The arcs check of ``signoff run`` passed 309 of 309 items in the same run.
+
+The full library
+----------------
+
+``tclsh tcl/char/estimate.tcl build/char`` counts the points of the plan's full library from the arcs that the characteriser would derive for each cell's function, with 25 points an arc at 2 corners. The latch is counted with 3 arcs of its pairs (D to Q, and CK to Q with D at 0 and 1) and 2 SLEEPB arcs, and with setup and hold of a rising and a falling D, recovery and removal of SLEEPB, each over a 3 by 3 table of slews, and the CK pulse width over 3 slews, each table entry a bisection of 8 points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 21 21
+
+   * - Cell
+     - Pair arcs a corner
+     - Other arcs a corner
+     - Points, both pins from the same points
+     - Points, each pin its own
+   * - ``mcml_buf_1``
+     - 1
+     - 2
+     - 150
+     - 200
+   * - ``mcml_and2_1``
+     - 2
+     - 4
+     - 300
+     - 400
+   * - ``mcml_xor2_1``
+     - 4
+     - 4
+     - 400
+     - 600
+   * - ``mcml_or2_1``
+     - 2
+     - 4
+     - 300
+     - 400
+   * - ``mcml_mux2_1``
+     - 6
+     - 8
+     - 700
+     - 1000
+   * - ``mcml_fasum_1``
+     - 12
+     - 8
+     - 1000
+     - 1600
+   * - ``mcml_facarry_1``
+     - 6
+     - 8
+     - 700
+     - 1000
+   * - ``mcml_c2m_1``
+     - 0
+     - 3
+     - 150
+     - 150
+   * - ``mcml_m2c_1``
+     - 1
+     - 1
+     - 100
+     - 150
+   * - ``mcml_sleepdrv_1``
+     - 0
+     - 1
+     - 50
+     - 50
+   * - ``mcml_dlat_1``
+     - 3
+     - 2
+     - 1162
+     - 1312
+   * - full library
+     -
+     -
+     - 5012
+     - 6862
+
+At 1.130 s a point, the slowest cost of the present method in the runs above, 2 workers need 2,832 s (47 minutes) for the 5,012 points and 3,877 s (65 minutes) for the 6,862 points. The earlier method cost 7 % more a point in the run of ec05949 than on this machine, so on that machine the estimate is about 50 and 69 minutes. Either is over the 10-minute budget by a factor of 5 to 7, and this stands in ``signoff/pending`` as ``plan:budget:characterisation``. Most of the cost that remains is the fixture, whose 80 devices outnumber the 16 to 32 of each cell built so far, and the operating point of each transient.
+
+The largest time step of a transient is 20 ps. Both 10 ps and 20 ps were run on the XOR2's B arc at ss at four grid points (input slews of 10 and 200 ps, loads of 2 and 40 fF) on this machine on 23 December 2026, with other jobs sharing it. The 20 ps step gave delays within 0.3 ps and slews within 0.7 ps of the 10 ps step.

@@ -61,9 +61,9 @@ Findings of the plan review
    * - 8
      - Characterisation at 7 by 7 points did not fit its CI stage.
      - high
-     - 5 by 5 tables, one ngspice session an arc, 64 demonstrator vectors a corner, and stage times printed.
-     - ``.ci/run`` prints the time of each stage, and ``doc/ci.rst`` keeps them for a named run against the budgets.
-     - none
+     - 5 by 5 tables, two ngspice sessions an arc (a probe of the fastest slew and the other points), 64 demonstrator vectors a corner, and stage times printed.
+     - ``.ci/run`` prints the time of each stage, and ``doc/ci.rst`` keeps them for a named run against the budgets, with the cost of a point and the full library's count.
+     - ``plan:budget:characterisation``
    * - 9
      - Rebuilding the loop's outputs would need the whole sweep in CI.
      - high

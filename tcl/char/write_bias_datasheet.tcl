@@ -24,14 +24,17 @@ lassign $argv run_name out
 # Gather the settings
 set run [dict get $options -run]
 set libs [dict create]
+set logs [dict create]
 foreach corner [mcml::char::corner_names] {
     dict set libs $corner lib/mcml_$corner.lib
+    dict set logs $corner [file join $run spec bias $corner run.log]
 }
 set settings [dict create \
     run_name $run_name \
     report [file join $run report.json] \
     values [file join $run spec values.csv] \
     libs $libs \
+    bench_logs $logs \
     limits [dict get $options -limits] \
     root [pwd] \
     generator tcl/char/write_bias_datasheet.tcl]
