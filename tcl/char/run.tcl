@@ -137,26 +137,14 @@ proc mcml::char::measure_point {waves spec arc vdd ramp windows levels} {
         lassign [dict get $windows $input] start end
         set after [dict get $waves $other]
         set edge [measure_edge [dict get $waves $input] $spec $arc $vdd $ramp $input $start $end $levels $after]
-        dict for {key value} $edge {
-            dict set found $key $input $value
+        dict for {output measured} [dict get $edge edges] {
+            dict set found edges $output $input $measured
+        }
+        dict set found energy $input [dict get $edge energy]
+        dict for {pin charge} [dict get $edge charge] {
+            dict set found charge $pin $input $charge
         }
     }
-
-    # Turn the edges round to map each output to its input edges
-    set edges [dict create]
-    dict for {input outputs} [dict get $found edges] {
-        dict for {output edge} $outputs {
-            dict set edges $output $input $edge
-        }
-    }
-    dict set found edges $edges
-    set charges [dict create]
-    dict for {input pins} [dict get $found charge] {
-        dict for {pin charge} $pins {
-            dict set charges $pin $input $charge
-        }
-    }
-    dict set found charge $charges
     return $found
 }
 
