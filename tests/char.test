@@ -36,10 +36,12 @@ proc wave {times values} {
 }
 
 # Read the committed ngspice fixtures
-set wave [mcml::char::read_wave [file join $fixtures buf_tt_point.txt]]
+set wave [mcml::char::read_wave [file join $fixtures buf_tt_rise.txt]]
+set fall_wave [mcml::char::read_wave [file join $fixtures buf_tt_fall.txt]]
 set log [slurp [file join $fixtures buf_tt_point.out]]
-regexp {t_a (\S+) s, t_b (\S+) s, stop (\S+) s} [slurp [file join $fixtures buf_tt_point.txt]] -> t_a t_b stop
-puts "fixture edges at $t_a, $t_b and $stop s"
+regexp {t_a (\S+) s, stop (\S+) s} [slurp [file join $fixtures buf_tt_rise.txt]] -> t_a stop
+regexp {t_a \S+ s, stop (\S+) s} [slurp [file join $fixtures buf_tt_fall.txt]] -> fall_stop
+puts "fixture edges at $t_a s, stopping at $stop and $fall_stop s"
 
 # Reading waveforms
 
@@ -160,20 +162,20 @@ test integral-order {an integral needs its stop after its start} -body {
 # Edges against ngspice's own measurement
 
 test edge-fixture-delay {the delay of the fixture agrees with ngspice's meas} -body {
-    set edge [mcml::char::edge $wave v(Y) [expr {$t_a + 30e-12 / 0.6 / 2}] $t_a $t_b]
+    set edge [mcml::char::edge $wave v(Y) [expr {$t_a + 30e-12 / 0.6 / 2}] $t_a $stop]
     set expected [lindex [dict get [mcml::char::values $log] ngspice_delay_rise] 0]
     puts "reader [dict get $edge delay] s, ngspice $expected s"
     expr {abs([dict get $edge delay] - $expected) < 0.5e-12}
 } -result 1
 
 test edge-fixture-swing {the fixture's output swings from its 0 to its 1} -body {
-    set edge [mcml::char::edge $wave v(Y) 0 $t_a $t_b]
+    set edge [mcml::char::edge $wave v(Y) 0 $t_a $stop]
     list [dict get $edge direction] [expr {abs([dict get $edge to] - [dict get $edge from] - 0.43) < 0.02}]
 } -result {rise 1}
 
 test edge-fixture-slew {the fixture's falling slew is positive and under its window} -body {
-    set edge [mcml::char::edge $wave v(Y) $t_b $t_b $stop]
-    list [dict get $edge direction] [expr {[dict get $edge slew] > 0 && [dict get $edge slew] < $stop - $t_b}]
+    set edge [mcml::char::edge $fall_wave v(Y) $t_a $t_a $fall_stop]
+    list [dict get $edge direction] [expr {[dict get $edge slew] > 0 && [dict get $edge slew] < $fall_stop - $t_a}]
 } -result {fall 1}
 
 test edge-ramp {a straight ramp gives its own delay and slew} -body {
@@ -415,12 +417,12 @@ test fixture-cells-2 {an own cell of the fixture without its netlist fails} -set
 
 # Settled levels at the end of a window
 
-# Return the fixture's levels at the ends of its windows
+# Return the fixture's levels before each of its edges
 proc fixture_levels {} {
-    global wave t_b stop
+    global wave fall_wave
     set levels [dict create]
     foreach output {Y Y_N} {
-        dict set levels $output [list [mcml::char::value_at $wave v($output) $stop] [mcml::char::value_at $wave v($output) $t_b]]
+        dict set levels $output [list [mcml::char::value_at $wave v($output) 0] [mcml::char::value_at $fall_wave v($output) 0]]
     }
     return $levels
 }
@@ -446,16 +448,16 @@ test settled-window-short {a window that ends before the output has settled fail
     set arc [lindex [mcml::char::arcs $spec] 0]
     set levels [fixture_levels]
     set short [expr {$t_a + 0.3e-9}]
-    mcml::char::measure_point [dict create rise $wave fall $wave] $spec $arc 1.2 [expr {30e-12 / 0.6}] \
-        [dict create rise [list $t_a $short] fall [list $t_b $stop]] $levels
+    mcml::char::measure_point [dict create rise $wave fall $fall_wave] $spec $arc 1.2 [expr {30e-12 / 0.6}] \
+        [dict create rise [list $t_a $short] fall [list $t_a $fall_stop]] $levels
 } -returnCodes error -match glob -result {v(Y*) is * mV from its settled level of * V at 4e-10 s, more than 1 % of its swing}
 
 test settled-window-full {the fixture's own windows end settled} -body {
     set spec [mcml::char::function buf]
     set arc [lindex [mcml::char::arcs $spec] 0]
     set levels [fixture_levels]
-    set found [mcml::char::measure_point [dict create rise $wave fall $wave] $spec $arc 1.2 [expr {30e-12 / 0.6}] \
-        [dict create rise [list $t_a $t_b] fall [list $t_b $stop]] $levels]
+    set found [mcml::char::measure_point [dict create rise $wave fall $fall_wave] $spec $arc 1.2 [expr {30e-12 / 0.6}] \
+        [dict create rise [list $t_a $stop] fall [list $t_a $fall_stop]] $levels]
     list [lsort [dict keys [dict get $found edges]]] [lsort [dict keys [dict get $found edges Y]]] \
         [lsort [dict keys [dict get $found energy]]] [lsort [dict keys [dict get $found charge A_N]]]
 } -result {{Y Y_N} {fall rise} {fall rise} {fall rise}}

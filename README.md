@@ -161,7 +161,7 @@ The characteriser runs ngspice on the netlist that `signoff extract` writes, wit
 | internal energy | the supply's energy beyond its standing current, less half C V² of the load |
 | largest time step | 20 ps |
 
-An arc is run in two ngspice sessions. The first, the probe, runs the fastest slew at every load with a window of 2 ns plus 150 ps for each fF of load after each ramp. The time that the arc's outputs then take to come within 1 % of their swing of their settled levels, times 1.25 plus 0.2 ns, is the wait after each ramp of the other four slews at that load, because that time depends on the load and hardly on the slew. Every window must end with each output within 1 % of its swing of its settled level. A point that misses it runs again with twice its waits, and a point that still misses it after two such runs stops the characterisation.
+An arc is run in two ngspice sessions. The first, the probe, runs the fastest slew at every load with a window of 2 ns plus 150 ps for each fF of load after each ramp. The time that the arc's outputs then take to come within 1 % of their swing of their settled levels, times 1.25 plus 0.2 ns, is the wait after each ramp of the other four slews at that load, because that time depends on the load and hardly on the slew. Every window must end with each output within 1 % of its swing of its settled level. A point that misses it runs again with twice its waits, and a point that still misses it after two such runs stops the characterisation. The standing currents that an edge's energy and input charges are taken against come from the operating point that the edge ends at, which is where the other edge's transient starts, because a current read at the end of a short window can still be decaying.
 
 Each output's swing for the delay and slew thresholds runs between its settled levels, which two operating points of every arc give with the related input low and high. An MCML output can pass its final level and creep back over several nanoseconds, for example as the bias loop recovers, so a level read at the end of the transient window would shift the slew thresholds. Where the side states of a pin turn an output over in opposite senses, as in the XOR2, the arc is written as `non_unate` with the slowest edge of the side states at each point.
 
