@@ -86,7 +86,7 @@ The cost of a point is the time of all jobs, summed over both workers, over the 
      - 755 s
      - 1.78 s
 
-The first three runs differ by up to 18 % with the same simulations on the same machine, so you should read each figure to about that spread. The run of ced6be7 ended with ``SIGNOFF OPEN`` and ``CI PASSED`` as well, with 592 tests passed, and took about 22 minutes.
+The first three runs differ by up to 20 % with the same simulations on the same machine, so you should read each figure to about that spread. The run of ced6be7 ended with ``SIGNOFF OPEN`` and ``CI PASSED`` as well, with 592 tests passed, and took about 22 minutes.
 
 Where a transient spends its time
 ---------------------------------
