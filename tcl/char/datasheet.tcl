@@ -57,6 +57,27 @@ namespace eval mcml::char {
         VDD power VSS ground]
 }
 
+# Read a command's options and its words, or stop with its usage
+#
+# The defaults name every option that the command takes. The result is
+# the options and the remaining words, of which there must be count.
+proc mcml::char::command_line {arguments defaults count usage} {
+    set options $defaults
+    while {[string match -* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments option value]
+        if {![dict exists $options $option] || $value eq ""} {
+            puts stderr $usage
+            exit 2
+        }
+        dict set options $option $value
+    }
+    if {[llength $arguments] != $count} {
+        puts stderr $usage
+        exit 2
+    }
+    return [list $options $arguments]
+}
+
 # Return the kit's Liberty file of each corner
 proc mcml::char::kit_libraries {} {
     global env

@@ -6,20 +6,8 @@ package require mcml::char
 set usage "usage: tclsh write_bias_datasheet.tcl \[-run FOLDER\] \[-limits FILE\] \"RUN NAME\" OUT.rst"
 
 # Read the options
-set options [dict create -run build/signoff/mcml -limits signoff/mcml.limits.toml]
-while {[string match -* [lindex $argv 0]]} {
-    set argv [lassign $argv option value]
-    if {![dict exists $options $option] || $value eq ""} {
-        puts stderr $usage
-        exit 2
-    }
-    dict set options $option $value
-}
-if {[llength $argv] != 2} {
-    puts stderr $usage
-    exit 2
-}
-lassign $argv run_name out
+lassign [mcml::char::command_line $argv [dict create -run build/signoff/mcml -limits signoff/mcml.limits.toml] 2 $usage] options words
+lassign $words run_name out
 
 # Gather the settings
 set run [dict get $options -run]

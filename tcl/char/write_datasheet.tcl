@@ -6,20 +6,8 @@ package require mcml::char
 set usage "usage: tclsh write_datasheet.tcl -slew_ps PS \[-load_ff FF\] \[-run FOLDER\] CELL \"RUN NAME\" OUT.rst"
 
 # Read the options
-set options [dict create -slew_ps {} -load_ff {} -run build/signoff/mcml]
-while {[string match -* [lindex $argv 0]]} {
-    set argv [lassign $argv option value]
-    if {![dict exists $options $option] || $value eq ""} {
-        puts stderr $usage
-        exit 2
-    }
-    dict set options $option $value
-}
-if {[llength $argv] != 3} {
-    puts stderr $usage
-    exit 2
-}
-lassign $argv cell run_name out
+lassign [mcml::char::command_line $argv [dict create -slew_ps {} -load_ff {} -run build/signoff/mcml] 3 $usage] options words
+lassign $words cell run_name out
 
 # Refuse a missing or bad slew or load
 if {[dict get $options -slew_ps] eq ""} {
