@@ -73,6 +73,10 @@ The cost of a point is the time of all jobs, summed over both workers, over the 
      - present
      - 502 s
      - 1.160 s
+   * - ``.ci/run`` on a clean clone of 92a2b11 on the same machine, 23 December 2026, which changes only tests, documents and the datasheet commands
+     - present
+     - 574 s
+     - 1.342 s
    * - ``.ci/run`` on a clean clone of c269b2e on the same machine, 23 December 2026
      - present, standing currents at the window's end
      - 417 s
@@ -86,7 +90,7 @@ The cost of a point is the time of all jobs, summed over both workers, over the 
      - 755 s
      - 1.78 s
 
-The first three runs differ by up to 20 % with the same simulations on the same machine, so you should read each figure to about that spread. The run of ced6be7 ended with ``SIGNOFF OPEN`` and ``CI PASSED`` as well, with 592 tests passed, and took about 22 minutes.
+The first four runs differ by up to 38 % with the same simulations on the same machine, so you should read each figure to about that spread. The runs of ced6be7 and 92a2b11 ended with ``SIGNOFF OPEN`` and ``CI PASSED`` as well, with 592 tests passed, and took about 22 and 23 minutes.
 
 Where a transient spends its time
 ---------------------------------
@@ -222,6 +226,6 @@ The full library
      - 5012
      - 6862
 
-At 1.160 s a point, the slowest cost of the present method in the runs above, 2 workers need 2,907 s (48 minutes) for the 5,012 points and 3,980 s (66 minutes) for the 6,862 points. The earlier method cost 7 % more a point in the run of ec05949 than on this machine, so on that machine the estimate is about 52 and 71 minutes. Either is over the 10-minute budget by a factor of 5 to 7, and this stands in ``signoff/pending`` as ``plan:budget:characterisation``. Most of the cost that remains is the fixture, whose 80 devices outnumber the 16 to 32 of each cell built so far, and the operating point of each transient.
+At 1.342 s a point, the slowest cost of the present method in the runs above, 2 workers need 3,363 s (56 minutes) for the 5,012 points and 4,604 s (77 minutes) for the 6,862 points. The earlier method cost 7 % more a point in the run of ec05949 than in the run of 23b0c51, so on that machine the estimate is about 60 and 82 minutes. Either is over the 10-minute budget by a factor of 6 to 8, and this stands in ``signoff/pending`` as ``plan:budget:characterisation``. Most of the cost that remains is the fixture, whose 80 devices outnumber the 16 to 32 of each cell built so far, and the operating point of each transient.
 
 The largest time step of a transient is 20 ps. Both 10 ps and 20 ps were run on the XOR2's B arc at ss at four grid points (input slews of 10 and 200 ps, loads of 2 and 40 fF) on this machine on 23 December 2026, with other jobs sharing it. The 20 ps step gave delays within 0.3 ps and slews within 0.7 ps of the 10 ps step.
