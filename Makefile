@@ -5,6 +5,7 @@ SHELL := /bin/bash
 
 CELLS := mcml_buf_1 mcml_and2_1 mcml_xor2_1 mcml_bias_1
 LOGIC := mcml_buf_1 mcml_and2_1 mcml_xor2_1
+KIT := sg13g2_buf_1 sg13g2_and2_1 sg13g2_xor2_1
 BUILD := build
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SLICE := $(wildcard tcl/slice/*.tcl)
@@ -18,6 +19,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 CDL := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).cdl)
 SPICE := $(CELLS:%=$(BUILD)/extracted/%.spice)
+KIT_SPICE := $(KIT:%=$(BUILD)/extracted/%.spice)
 LIBS := $(BUILD)/lib/mcml_tt.lib $(BUILD)/lib/mcml_ss.lib
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
@@ -25,11 +27,11 @@ VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(GDS) $(LEF) $(CDL) $(SPICE) $(LIBS) $(VERILOG)
+all: $(GDS) $(LEF) $(CDL) $(SPICE) $(KIT_SPICE) $(LIBS) $(VERILOG)
 
 # Build one stage at a time, as CI times them
 layouts: $(GDS) $(LEF) $(CDL)
-extracted: $(SPICE)
+extracted: $(SPICE) $(KIT_SPICE)
 liberty: $(LIBS)
 models: $(VERILOG)
 
@@ -51,6 +53,11 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract signoff/mcml.toml $*
 	@test -s $@
 
+# Extract the kit's cells that the chain bench times beside the slices
+$(BUILD)/extracted/sg13g2_%.spice:
+	signoff extract signoff/mcml.toml sg13g2_$*
+	@test -s $@
+
 # Characterise every cell at every corner, the logic cells on the bias cell's fixture
 $(LIBS) &: $(SPICE) $(LEF) $(CHAR) $(wildcard cells/*/*.tcl)
 	rm -rf $(BUILD)/char
@@ -68,6 +75,7 @@ views: all
 		cp $(BUILD)/verilog/$$c.v verilog/$$c.v; \
 	done
 	cp $(LIBS) lib/
+	tclsh tcl/chain/write_deck.tcl benches/chain.sp
 
 # Write the datasheets from one named sign-off run
 datasheets:

@@ -30,6 +30,15 @@ proc scratch {name text} {
     return $path
 }
 
+# Run a script with other delay and slew thresholds
+proc with_thresholds {changes script} {
+    set saved $::mcml::char::thresholds
+    set ::mcml::char::thresholds [dict merge $saved $changes]
+    set code [catch {uplevel 1 $script} result options]
+    set ::mcml::char::thresholds $saved
+    return -options $options $result
+}
+
 # Build a wave from lists of times and values
 proc wave {times values} {
     return [dict create time $times v(y) $values]
@@ -302,7 +311,7 @@ proc fake_result {side delay} {
     for {set i 0} {$i < 5} {incr i} {
         for {set j 0} {$j < 5} {incr j} {
             foreach input {rise fall} {
-                dict set points "$i $j" edges Y $input [dict create delay $delay slew [expr {2 * $delay}]]
+                dict set points "$i $j" edges Y $input [dict create delay $delay slew [expr {2 * $delay}] twin_delay $delay]
                 dict set points "$i $j" energy $input 1e-16
                 dict set points "$i $j" charge A $input [expr {$input eq "rise" ? 2e-15 : -1e-15}]
             }
@@ -330,7 +339,7 @@ proc fake_sensed {side sense rise fall} {
     for {set i 0} {$i < 5} {incr i} {
         for {set j 0} {$j < 5} {incr j} {
             foreach {input delay} [list rise $rise fall $fall] {
-                dict set result points "$i $j" edges Y $input [dict create delay $delay slew [expr {2 * $delay}]]
+                dict set result points "$i $j" edges Y $input [dict create delay $delay slew [expr {2 * $delay}] twin_delay $delay]
             }
         }
     }
@@ -351,6 +360,31 @@ test unate-kept {side states of one sense keep it} -body {
     set tables [mcml::char::output_tables [list [fake_sensed {B 0} negative_unate 1e-11 4e-11] [fake_sensed {B 1} negative_unate 2e-11 3e-11]] $spec Y]
     list [dict get $tables A sense] [lindex [dict get $tables A rise delay] 0 0] [lindex [dict get $tables A fall delay] 0 0]
 } -result {negative_unate 0.04 0.02}
+
+test twin-sense {a pair's twin gets an arc of the opposite sense} -body {
+    set tables [mcml::char::output_tables [list [fake_sensed {B 1} positive_unate 2e-11 5e-11]] $spec Y]
+    list [dict keys $tables] [dict get $tables A sense] [dict get $tables A_N sense]
+} -result {{A A_N} positive_unate negative_unate}
+
+test twin-tables {the twin's tables come from the same edges} -body {
+    set tables [mcml::char::output_tables [list [fake_sensed {B 1} positive_unate 2e-11 5e-11]] $spec Y]
+    list [lindex [dict get $tables A_N rise delay] 0 0] [lindex [dict get $tables A_N fall delay] 0 0] \
+        [expr {[dict get $tables A_N rise slew] eq [dict get $tables A rise slew]}]
+} -result {0.02 0.05 1}
+
+test twin-slowest {the twin keeps the slowest side state by its own delay} -body {
+    set slow [fake_sensed {B 1} positive_unate 2e-11 5e-11]
+    set fast [fake_sensed {B 0} positive_unate 3e-11 4e-11]
+    dict set fast points "0 0" edges Y rise twin_delay 6e-11
+    set tables [mcml::char::output_tables [list $slow $fast] $spec Y]
+    list [lindex [dict get $tables A rise delay] 0 0] [lindex [dict get $tables A_N rise delay] 0 0]
+} -result {0.03 0.06}
+
+test twin-cmos {a CMOS input gets no twin} -body {
+    set result [fake_sensed {A 1} positive_unate 2e-11 5e-11]
+    dict set result arc related B
+    dict keys [mcml::char::output_tables [list $result] $spec Y]
+} -result {B}
 
 test energy-load {each output gives back half the load's C V^2} -body {
     set tables [mcml::char::energy_tables [fake_result {B 1} 1e-11] Y 1.2]
@@ -462,6 +496,27 @@ test settled-window-full {the fixture's own windows end settled} -body {
         [lsort [dict keys [dict get $found energy]]] [lsort [dict keys [dict get $found charge A_N]]]
 } -result {{Y Y_N} {fall rise} {fall rise} {fall rise}}
 
+test twin-delay-equal {with equal input thresholds the twin's delay is the pin's} -body {
+    set spec [mcml::char::function buf]
+    set arc [lindex [mcml::char::arcs $spec] 0]
+    set found [mcml::char::measure_point [dict create rise $wave fall $fall_wave] $spec $arc 1.2 [expr {30e-12 / 0.6}] \
+        [dict create rise [list $t_a $stop] fall [list $t_a $fall_stop]] [fixture_levels]]
+    set edge [dict get $found edges Y rise]
+    expr {[dict get $edge twin_delay] == [dict get $edge delay]}
+} -result 1
+
+test twin-delay-offset {a twin that crosses its threshold later has a shorter delay} -body {
+    set spec [mcml::char::function buf]
+    set arc [lindex [mcml::char::arcs $spec] 0]
+    set ramp [expr {30e-12 / 0.6}]
+    set found [with_thresholds {input_threshold_pct_fall 40} {
+        mcml::char::measure_point [dict create rise $wave fall $fall_wave] $spec $arc 1.2 $ramp \
+            [dict create rise [list $t_a $stop] fall [list $t_a $fall_stop]] [fixture_levels]
+    }]
+    set edge [dict get $found edges Y rise]
+    format %.3f [expr {([dict get $edge delay] - [dict get $edge twin_delay]) / $ramp}]
+} -result 0.100
+
 # Decks of the arcs
 
 # Return points of a grid, each with the full window of its load
@@ -477,10 +532,42 @@ proc grid_points {slews loads} {
     return $points
 }
 
+# Thresholds of a library taken at 20 % and 80 %
+set classic {slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80 output_threshold_pct_rise 50 output_threshold_pct_fall 50}
+
 test edges-own-ramp {an edge's transient stops its wait after its own ramp} -body {
-    lassign [mcml::char::point_edges 0.5e-9 2.3e-9] t_a stop
+    with_thresholds $classic {
+        lassign [mcml::char::point_edges 0.5e-9 2.3e-9] t_a stop
+    }
     list $t_a [format %.5g $stop]
 } -result {1e-10 3.2333e-09}
+
+test edges-own-ramp-library {the library's slew thresholds span 40 % of the swing, so the ramp is 2.5 slews} -body {
+    lassign [mcml::char::point_edges 0.5e-9 2.3e-9] t_a stop
+    list $t_a [format %.5g $stop]
+} -result {1e-10 3.65e-09}
+
+test span-mismatch {rise and fall slew thresholds that span different shares fail} -body {
+    with_thresholds {slew_upper_threshold_pct_fall 80} {mcml::char::slew_span}
+} -returnCodes error -result {the rise and fall slew thresholds span 40.0 and 30.0 % of the swing, so a pair's twin ramps cannot mirror each other}
+
+test span-order {slew thresholds out of order fail} -body {
+    with_thresholds {slew_lower_threshold_pct_rise 90 slew_upper_threshold_pct_rise 50} {mcml::char::slew_span}
+} -returnCodes error -result {the rise slew thresholds 90 and 50 % are not in order within the swing}
+
+test shares-rise {a rising output is timed at its thresholds from the low level} -body {
+    mcml::char::output_shares rise
+} -result {0.5 0.65 0.9}
+
+test shares-fall {a falling output passes its upper slew threshold first} -body {
+    lmap share [mcml::char::output_shares fall] {format %.2f $share}
+} -result {0.10 0.35 0.50}
+
+test reference-fall {a falling input reaches a 40 % threshold 60 % into its ramp} -body {
+    with_thresholds {input_threshold_pct_fall 40} {
+        list [mcml::char::input_reference 1e-10 1e-9 fall] [mcml::char::input_reference 1e-10 1e-9 rise]
+    }
+} -result {7e-10 6e-10}
 
 test edges-rounded {the edge times are the times that the deck writes} -body {
     lmap time [mcml::char::point_edges 30e-12 2.75e-9] {expr {$time == [mcml::char::num $time]}}
@@ -513,12 +600,22 @@ test deck-edges {each edge starts from the operating point of the level before i
     set arc [lindex [mcml::char::arcs $spec] 0]
     set netlist [file join $root build extracted mcml_buf_1.spice]
     set points [grid_points {1e-11 5e-10} {2e-15 4e-14}]
-    set deck [mcml::char::arc_deck tt $netlist mcml_buf_1 $spec $arc $points]
+    set deck [with_thresholds $classic {mcml::char::arc_deck tt $netlist mcml_buf_1 $spec $arc $points}]
     lassign [dict get $deck edges "1 1" fall] t_a stop
     set lines [split [dict get $deck text] \n]
     set at [lsearch -exact $lines "wrdata point_1_1_fall.txt v(Y) v(Y_N) i(vsupply) i(vin_a) i(vin_a_n) i(vin_sleepb)"]
     lrange $lines $at-5 $at-1
 } -result {{alter @vin_a[dc] = 1.2} {alter @vin_a[pwl] = [ 0 1.2 1e-10 1.2 9.33333e-10 0.8 ]} {alter @vin_a_n[dc] = 0.8} {alter @vin_a_n[pwl] = [ 0 0.8 1e-10 0.8 9.33333e-10 1.2 ]} {tran 20e-12 8.93333e-09 0 20e-12}}
+
+test deck-edges-library {the library's thresholds ramp a 0.5 ns slew over 1.25 ns} -body {
+    set spec [mcml::char::function buf]
+    set arc [lindex [mcml::char::arcs $spec] 0]
+    set netlist [file join $root build extracted mcml_buf_1.spice]
+    set deck [mcml::char::arc_deck tt $netlist mcml_buf_1 $spec $arc [grid_points {1e-11 5e-10} {2e-15 4e-14}]]
+    set lines [split [dict get $deck text] \n]
+    set at [lsearch -exact $lines "wrdata point_1_1_fall.txt v(Y) v(Y_N) i(vsupply) i(vin_a) i(vin_a_n) i(vin_sleepb)"]
+    lrange $lines $at-4 $at-1
+} -result {{alter @vin_a[pwl] = [ 0 1.2 1e-10 1.2 1.35e-09 0.8 ]} {alter @vin_a_n[dc] = 0.8} {alter @vin_a_n[pwl] = [ 0 0.8 1e-10 0.8 1.35e-09 1.2 ]} {tran 20e-12 9.35e-09 0 20e-12}}
 
 test deck-no-point {a deck without a point fails} -body {
     set spec [mcml::char::function buf]
@@ -621,8 +718,14 @@ test retry-longer {a point that has not settled runs again with twice its wait} 
 } -result {{{0 0}} 1 0}
 
 test retry-short {a window too short for the edge itself fails at once} -body {
-    fake_points 2e-9 [list [dict create name "0 0" slew 1e-11 load 2e-15 rise_wait 1e-9 fall_wait 1e-9]]
+    with_thresholds $classic {
+        fake_points 2e-9 [list [dict create name "0 0" slew 1e-11 load 2e-15 rise_wait 1e-9 fall_wait 1e-9]]
+    }
 } -returnCodes error -match glob -result {v(Y) never crosses 1 V between 1e-10 and 1.117e-09 s}
+
+test retry-short-library {the same window ends after the library's longer ramp} -body {
+    fake_points 2e-9 [list [dict create name "0 0" slew 1e-11 load 2e-15 rise_wait 1e-9 fall_wait 1e-9]]
+} -returnCodes error -match glob -result {v(Y) never crosses * V between 1e-10 and 1.125e-09 s}
 
 test retry-exhausted {a point that has not settled after its retries fails} -body {
     fake_points 0.1e-9 [list [dict create name "0 0" slew 1e-11 load 2e-15 rise_wait 1e-9 fall_wait 1e-9]] 0.05 10e-9

@@ -16,12 +16,16 @@ module mcml_and2_1 (A, A_N, B, B_N, Y, Y_N, SLEEPB, VRFP, VRFN);
 
   // Delays in ns are the middle entry of each cell_rise and cell_fall table, at an input slew of 0.080 ns and a load of 10 fF
   specify
-    (A => Y) = (0.069, 0.102);
-    (B => Y) = (0.105, 0.173);
-    (SLEEPB => Y) = (0.458, 0.577);
-    (A => Y_N) = (0.057, 0.091);
-    (B => Y_N) = (0.099, 0.180);
-    (SLEEPB => Y_N) = (0.452, 0.690);
+    (A => Y) = (0.097, 0.076);
+    (A_N => Y) = (0.097, 0.076);
+    (B => Y) = (0.138, 0.112);
+    (B_N => Y) = (0.138, 0.112);
+    (SLEEPB => Y) = (0.558, 0.511);
+    (A => Y_N) = (0.082, 0.070);
+    (A_N => Y_N) = (0.082, 0.070);
+    (B => Y_N) = (0.130, 0.123);
+    (B_N => Y_N) = (0.130, 0.123);
+    (SLEEPB => Y_N) = (0.547, 0.621);
   endspecify
 endmodule
 `endcelldefine

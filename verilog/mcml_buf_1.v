@@ -15,10 +15,12 @@ module mcml_buf_1 (A, A_N, Y, Y_N, SLEEPB, VRFP, VRFN);
 
   // Delays in ns are the middle entry of each cell_rise and cell_fall table, at an input slew of 0.080 ns and a load of 10 fF
   specify
-    (A => Y) = (0.067, 0.115);
-    (SLEEPB => Y) = (0.375, 0.523);
-    (A => Y_N) = (0.065, 0.110);
-    (SLEEPB => Y_N) = (0.371, 0.521);
+    (A => Y) = (0.094, 0.075);
+    (A_N => Y) = (0.094, 0.075);
+    (SLEEPB => Y) = (0.463, 0.461);
+    (A => Y_N) = (0.091, 0.074);
+    (A_N => Y_N) = (0.091, 0.074);
+    (SLEEPB => Y_N) = (0.457, 0.460);
   endspecify
 endmodule
 `endcelldefine

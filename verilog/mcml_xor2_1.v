@@ -18,12 +18,16 @@ module mcml_xor2_1 (A, A_N, B, B_N, Y, Y_N, SLEEPB, VRFP, VRFN);
 
   // Delays in ns are the middle entry of each cell_rise and cell_fall table, at an input slew of 0.080 ns and a load of 10 fF
   specify
-    (A => Y) = (0.062, 0.104);
-    (B => Y) = (0.112, 0.192);
-    (SLEEPB => Y) = (0.527, 0.617);
-    (A => Y_N) = (0.057, 0.097);
-    (B => Y_N) = (0.107, 0.182);
-    (SLEEPB => Y_N) = (0.520, 0.615);
+    (A => Y) = (0.091, 0.075);
+    (A_N => Y) = (0.091, 0.075);
+    (B => Y) = (0.147, 0.126);
+    (B_N => Y) = (0.147, 0.126);
+    (SLEEPB => Y) = (0.635, 0.548);
+    (A => Y_N) = (0.085, 0.073);
+    (A_N => Y_N) = (0.085, 0.073);
+    (B => Y_N) = (0.140, 0.122);
+    (B_N => Y_N) = (0.140, 0.122);
+    (SLEEPB => Y_N) = (0.624, 0.550);
   endspecify
 endmodule
 `endcelldefine

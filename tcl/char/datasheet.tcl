@@ -438,7 +438,13 @@ proc mcml::char::datasheet {name settings} {
     foreach note $other_netlists {
         lappend lines "Note that $note, not on the extracted layout." ""
     }
-    lappend lines "After SLEEPB rises, a block must wait for the wake-up settling time before it clocks data, because the SLEEPB arc in the Liberty files ends at 50 % of the swing and is therefore shorter." ""
+    set ends [lsort -unique [lmap direction {rise fall} {
+        format %g [number_attribute $typical output_threshold_pct_$direction]
+    }]]
+    if {[llength $ends] != 1} {
+        error "the Liberty file's rising and falling output thresholds differ, so the SLEEPB arc has no single end"
+    }
+    lappend lines "After SLEEPB rises, a block must wait for the wake-up settling time before it clocks data, because the SLEEPB arc in the Liberty files ends at the output threshold of $ends % of the swing and is therefore shorter." ""
     lappend lines "The cell covers [significant $area 4] µm² (figure ``$name.area_um2`` of the same run)." ""
 
     # Compare with the kit's cell

@@ -148,7 +148,7 @@ proc mcml::char::window {load} {
 proc mcml::char::point_edges {slew wait} {
     variable first_edge_s
     set t_a $first_edge_s
-    set stop [expr {$t_a + $slew / 0.6 + $wait}]
+    set stop [expr {$t_a + [ramp_time $slew] + $wait}]
     return [lmap time [list $t_a $stop] {expr {double([num $time])}}]
 }
 
@@ -198,7 +198,7 @@ proc mcml::char::arc_deck {corner netlist cell spec arc points} {
             lassign [list $high $low] low high
         }
         dict set ramps $pin [list $low $high]
-        set pairs [ramp_pairs $low $high $first_edge_s [expr {[dict get $first slew] / 0.6}]]
+        set pairs [ramp_pairs $low $high $first_edge_s [ramp_time [dict get $first slew]]]
         lappend lines "[source_name $pin] $pin 0 dc $low pwl([join $pairs])"
     }
 
@@ -246,7 +246,7 @@ proc mcml::char::arc_deck {corner netlist cell spec arc points} {
     set edges [dict create]
     foreach point $points {
         set name [join [dict get $point name] _]
-        set ramp [expr {[dict get $point slew] / 0.6}]
+        set ramp [ramp_time [dict get $point slew]]
         dict for {output function} [dict get $spec outputs] {
             lappend lines "alter cload_[string tolower $output] = [num [dict get $point load]]"
         }

@@ -7,6 +7,18 @@ namespace eval mcml::char {
 
     # Grid point at which pin capacitance is taken
     variable cap_point {1 0}
+
+    # Delay and slew thresholds in per cent of each pin's stated swing,
+    # from its low level
+    variable thresholds [dict create \
+        input_threshold_pct_rise 50 \
+        input_threshold_pct_fall 50 \
+        output_threshold_pct_rise 65 \
+        output_threshold_pct_fall 65 \
+        slew_lower_threshold_pct_rise 50 \
+        slew_lower_threshold_pct_fall 50 \
+        slew_upper_threshold_pct_rise 90 \
+        slew_upper_threshold_pct_fall 90]
 }
 
 # Format a number for Liberty
@@ -44,7 +56,10 @@ proc mcml::char::table_group {indent kind template rows} {
 #
 # An arc that several side states make keeps, at each grid point, the
 # delay and slew of the slowest side state. Side states that turn the
-# output over in opposite senses make the arc non-unate.
+# output over in opposite senses make the arc non-unate. Each pair input
+# also gets an arc from its twin, taken from the same edges, since the
+# twin moves the other way on the same ramp. Its sense is the opposite
+# and its delays run from the twin's delay threshold.
 proc mcml::char::output_tables {results spec output} {
     variable slews_ns
     variable loads_pf
@@ -70,10 +85,29 @@ proc mcml::char::output_tables {results spec output} {
                     if {![info exists best($key)] || [dict get $edge delay] > [dict get $best($key) delay]} {
                         set best($key) $edge
                     }
+                    if {$related ni [dict get $spec pairs]} {
+                        continue
+                    }
+                    set twin [list ${related}_N $direction $i $j]
+                    set timed [dict replace $edge delay [dict get $edge twin_delay]]
+                    if {![info exists best($twin)] || [dict get $timed delay] > [dict get $best($twin) delay]} {
+                        set best($twin) $timed
+                    }
                 }
             }
         }
     }
+
+    # Place each twin's arc after its pin's
+    set ordered [dict create]
+    dict for {related info} $tables {
+        dict set ordered $related $info
+        if {$related in [dict get $spec pairs]} {
+            set sense [dict get $info sense]
+            dict set ordered ${related}_N sense [dict get {positive_unate negative_unate negative_unate positive_unate non_unate non_unate} $sense]
+        }
+    }
+    set tables $ordered
     dict for {related info} $tables {
         foreach direction {rise fall} {
             set delays {}
@@ -159,6 +193,7 @@ proc mcml::char::input_caps {results spec pin vdd} {
 proc mcml::char::liberty {corner cells generator} {
     variable slews_ns
     variable loads_pf
+    variable thresholds
     set c [corner $corner]
     set vdd [dict get $c vdd]
     set temp [dict get $c temp]
@@ -172,14 +207,13 @@ proc mcml::char::liberty {corner cells generator} {
         current_unit {"1uA"}
         pulling_resistance_unit {"1kohm"}
         leakage_power_unit {"1pW"}
-        input_threshold_pct_rise 50
-        input_threshold_pct_fall 50
-        output_threshold_pct_rise 50
-        output_threshold_pct_fall 50
-        slew_lower_threshold_pct_rise 20
-        slew_lower_threshold_pct_fall 20
-        slew_upper_threshold_pct_rise 80
-        slew_upper_threshold_pct_fall 80
+    } {
+        lappend lines "  $key : $value;"
+    }
+    dict for {key value} $thresholds {
+        lappend lines "  $key : [num $value];"
+    }
+    foreach {key value} {
         slew_derate_from_library 1
         nom_process 1
     } {

@@ -161,6 +161,58 @@ proc mcml::char::excess_integral {wave name start stop {standing {}}} {
     return $total
 }
 
+# Return the share of a pin's swing between its slew thresholds
+#
+# A pair's twin falls while its true pin rises on the same straight
+# ramp, so the rising and falling spans must agree.
+proc mcml::char::slew_span {} {
+    variable thresholds
+    set spans {}
+    foreach direction {rise fall} {
+        set lower [dict get $thresholds slew_lower_threshold_pct_$direction]
+        set upper [dict get $thresholds slew_upper_threshold_pct_$direction]
+        if {!($lower >= 0 && $lower < $upper && $upper <= 100)} {
+            error "the $direction slew thresholds $lower and $upper % are not in order within the swing"
+        }
+        lappend spans [expr {($upper - $lower) / 100.0}]
+    }
+    lassign $spans rise fall
+    if {abs($rise - $fall) > 1e-9} {
+        error "the rise and fall slew thresholds span [expr {$rise * 100}] and [expr {$fall * 100}] % of the swing, so a pair's twin ramps cannot mirror each other"
+    }
+    return $rise
+}
+
+# Return the time of a straight ramp over the whole swing for a slew
+proc mcml::char::ramp_time {slew} {
+    return [expr {$slew / [slew_span]}]
+}
+
+# Return when an input on a straight ramp crosses its delay threshold
+proc mcml::char::input_reference {start ramp direction} {
+    variable thresholds
+    set share [expr {[dict get $thresholds input_threshold_pct_$direction] / 100.0}]
+    if {$direction eq "fall"} {
+        set share [expr {1.0 - $share}]
+    }
+    return [expr {$start + $share * $ramp}]
+}
+
+# Return the lower, middle and upper shares of an output's travel
+#
+# The thresholds count from the low level, so a falling output passes
+# its upper slew threshold first.
+proc mcml::char::output_shares {direction} {
+    variable thresholds
+    set lower [expr {[dict get $thresholds slew_lower_threshold_pct_$direction] / 100.0}]
+    set middle [expr {[dict get $thresholds output_threshold_pct_$direction] / 100.0}]
+    set upper [expr {[dict get $thresholds slew_upper_threshold_pct_$direction] / 100.0}]
+    if {$direction eq "rise"} {
+        return [list $lower $middle $upper]
+    }
+    return [list [expr {1.0 - $upper}] [expr {1.0 - $middle}] [expr {1.0 - $lower}]]
+}
+
 # Measure one output edge
 #
 # The input crosses its middle threshold at reference. The output's own

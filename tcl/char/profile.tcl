@@ -68,7 +68,7 @@ proc profile::measure {folder deck spec arc vdd points} {
             dict set waves $input [mcml::char::read_wave [file join $folder point_[join $name _]_$input.txt]]
         }
         dict set found $name [mcml::char::measure_point $waves $spec $arc $vdd \
-            [expr {[dict get $point slew] / 0.6}] [dict get $deck edges $name] $levels]
+            [mcml::char::ramp_time [dict get $point slew]] [dict get $deck edges $name] $levels]
     }
     return $found
 }

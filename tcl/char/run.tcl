@@ -68,7 +68,7 @@ proc mcml::char::run_points {folder corner netlist cell spec arc points} {
             if {![dict exists $printed $file]} {
                 error "ngspice did not finish point $name of $here"
             }
-            set ramp [expr {[dict get $point slew] / 0.6}]
+            set ramp [ramp_time [dict get $point slew]]
             set waves [dict create]
             foreach input {rise fall} {
                 dict set waves $input [read_wave [file join $here ${file}_$input.txt]]
@@ -160,20 +160,24 @@ proc mcml::char::measure_point {waves spec arc vdd ramp windows levels} {
 # the end of a short window can still be decaying.
 proc mcml::char::measure_edge {wave spec arc vdd ramp input start end levels after} {
     variable settled_share
-    set reference [expr {$start + $ramp / 2.0}]
+    set reference [input_reference $start $ramp $input]
     set found [dict create]
     foreach {output sense} [dict get $arc outputs] {
         set ends [dict get $levels $output]
         if {$input eq "fall"} {
             set ends [lreverse $ends]
         }
-        set edge [edge $wave "v($output)" $reference $start $end 0.2 0.5 0.8 $ends]
+        set expected [expr {($input eq "rise") == ($sense eq "positive_unate") ? "rise" : "fall"}]
+        set edge [edge $wave "v($output)" $reference $start $end {*}[output_shares $expected] $ends]
         lassign $ends from to
         check_settled $wave "v($output)" $end $to [expr {$to - $from}] $settled_share
-        set expected [expr {($input eq "rise") == ($sense eq "positive_unate") ? "rise" : "fall"}]
         if {[dict get $edge direction] ne $expected} {
             error "$output makes a [dict get $edge direction] where its function gives a $expected"
         }
+
+        # Time the edge from the related pin's twin as well
+        set twin [expr {$input eq "rise" ? "fall" : "rise"}]
+        dict set edge twin_delay [expr {[dict get $edge delay] + $reference - [input_reference $start $ramp $twin]}]
         dict set found edges $output $edge
     }
 

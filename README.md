@@ -153,8 +153,10 @@ The characteriser runs ngspice on the netlist that `signoff extract` writes, wit
 |---|---|
 | input slew index | 0.01, 0.03, 0.08, 0.2, 0.5 ns |
 | load index | 2, 5, 10, 20, 40 fF on each output |
-| delay threshold | 50 % of each pin's own swing |
-| slew thresholds | 20 % and 80 % of each pin's own swing |
+| input delay threshold | 50 % of the input's stated swing |
+| output delay threshold | 65 % of each output's own swing, from its low level, for both edges |
+| slew thresholds | 50 % and 90 % of each pin's own swing, from its low level, for both edges |
+| arcs of a pair | from both pins, the twin's taken from the same edges with the opposite sense |
 | MCML input edge | a straight ramp from VDD − 0.40 V to VDD, with its twin ramping the other way |
 | SLEEPB edge | a straight ramp from 0 V to VDD |
 | leakage | the static power of each input vector, so an awake cell shows its tail current |
@@ -165,9 +167,26 @@ An arc is run in two ngspice sessions. The first, the probe, runs the fastest sl
 
 Each output's swing for the delay and slew thresholds runs between its settled levels, which two operating points of every arc give with the related input low and high. An MCML output can pass its final level and creep back over several nanoseconds, for example as the bias loop recovers, so a level read at the end of the transient window would shift the slew thresholds. Where the side states of a pin turn an output over in opposite senses, as in the XOR2, the arc is written as `non_unate` with the slowest edge of the side states at each point.
 
-An MCML cell draws its tail current whether or not it switches. The internal energy is therefore negative, and it cancels the load energy that a timing tool adds at every output edge. A delay at a slow input edge can be negative, because the output passes the middle of its own swing before the input reaches the middle of its swing.
+The thresholds and the arcs from both pins of a pair make Liberty time real chains, as the chain bench below measures. In a chain the pin of a pair that rises is fast and the pin that falls is slow, because the falling output approaches a load that works near saturation. The pair therefore crosses when both pins stand near 65 % of their swing, so an output threshold of 65 % stamps each output close to the time its pair crosses, and both pins of the next stage arrive together. The receiving cell switches at that crossing, which the characteriser's mirrored ramps place at the 50 % point of both inputs. The slew between 50 % and 90 % measures the part of each edge around the crossing, where a rising and a falling output move at similar rates, and leaves out the slow tail of the fall. The arc from the twin pin gives OpenSTA the later of the two arrivals of a pair, so a pair whose pins do not arrive together is timed from the later one.
+
+An MCML cell draws its tail current whether or not it switches. The internal energy is therefore negative, and it cancels the load energy that a timing tool adds at every output edge. A delay at a slow input edge can be negative, because the output passes its delay threshold before the input reaches the middle of its swing.
 
 The own benches `benches/buf.sp`, `benches/and2.sp` and `benches/xor2.sp` are written apart from the characteriser. Each measures swing over every input vector, currents, the slowest delay at a fan-out of two cells of its own kind and the toggle rate. A two-level cell's outputs drive one load on its A pair and one on its B pair, each with its other input at 1, and its delay and toggle rate are the worst over the edges of A and of B. Each bench also wakes its cell from sleep at every input vector, with the inputs held at MCML levels and SLEEPB rising from VSS to VDD in 31 ps, and prints `wake_ns`, the largest time from the 50 % point of SLEEPB until the output that should stand low stays within 10 % of the vector's DC swing of its DC level awake. That output overshoots while VRFP recovers from the load gates' charge, so it settles well after it first reaches its level. No `wake_ns` is printed when the output leaves that band in the second half of the 12 ns transient. `tests/hand.test` compares those figures with hand calculations and second simulations, among them the tail's drain-source voltage of each two-level cell at ss against VDD less the lower device's VGS, and the buffer's `wake_ns` at tt against transients of its own.
+
+### Chain bench
+
+`benches/chain.sp` times chains of three cells of each kind, on the extracted netlists in ngspice and from the corner's Liberty file in OpenSTA, so that Liberty is judged on whole paths. Each chain runs through one input, with the other input at the level that lets the output follow it, and every output drives two inputs of its own kind (the next stage and a load, or two loads after the last stage). Each chain of slices has a bias cell and a reference of its own.
+
+| chain | cell | input | side input |
+|---|---|---|---|
+| `buf_a` | `mcml_buf_1` | A | none |
+| `and2_a`, `and2_b` | `mcml_and2_1` | A, B | B = 1, A = 1 |
+| `xor2_a`, `xor2_b` | `mcml_xor2_1` | A, B | B = 0, A = 0 |
+| `kit_buf_a`, `kit_and2_a`, `kit_and2_b`, `kit_xor2_a`, `kit_xor2_b` | the kit's `sg13g2_buf_1`, `sg13g2_and2_1`, `sg13g2_xor2_1` | the same | the same |
+
+One transient drives the first stage of every chain up and, 5 ns later, down with a straight 31 ps ramp. A DC sweep of both input states gives every net's settled levels. After the deck, `benches/chain_sta.tcl` stamps each net where it crosses its delay threshold (the drive at the input threshold, every cell's output at the output threshold of its Liberty file), writes a Verilog netlist of the same chains and runs OpenSTA on it with the drive's slew. Each single-ended edge is the arrival of one stage's output after the drive, and its error is (STA − simulation) / simulation. The bench prints the most optimistic and the most pessimistic error of the slices as `sta_error_min_pct` and `sta_error_max_pct`, and those of the kit's cells, from the kit's Liberty file, as `kit_sta_error_min_pct` and `kit_sta_error_max_pct`. Every net must reach its family's levels and stand within 2 % of its swing of its settled level when each edge starts and when its half ends, or the bench fails.
+
+The deck is written by `tcl/chain/write_deck.tcl` from the chains in `tcl/chain/chain.tcl` and the configuration's fixture, and `make views` writes it again. `tcl/chain/compare.tcl` times the chains of one run of the bench from other Liberty files, which is how the timing model was chosen. The models tried and their errors are in `doc/studies/chain_timing.rst`.
 
 ## Slice template
 
