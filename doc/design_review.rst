@@ -215,3 +215,31 @@ A fault hunt against the plan's requirements covered the circuit of ``mcml_and2_
      - low
      - The README calls the outputs of a sleeping group undefined and bases every sleep rule on SLEEPB. The models keep ``Y = f & SLEEPB``, which holds while the inputs stay at MCML levels.
      - README, section on pins
+
+Chain timing
+------------
+
+The plan's review of the first four cells found that Liberty timed real chains optimistically, and its review of the changes that followed found that arcs from both pins alone would overshoot. Both findings are covered by the chain bench and the specification's ``sta_chain`` rows, and ``doc/studies/chain_timing.rst`` gives the models tried with their errors. The figures below come from the full ``signoff run signoff/mcml.toml`` of commit a676191 on the build machine on 23 December 2026.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 22 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending key
+   * - 18
+     - Liberty with arcs from the true pin only, at 50 % delay and 20 to 80 % slew thresholds, times chains of three extracted cells from −35.2 % to +57.9 % of the simulation at tt and from −33.9 % to +65.4 % at ss (the chain bench in the run above, on the Liberty of commit ba9a564).
+     - high
+     - The chain bench, and a characterisation model chosen by its result: an output threshold of 65 % of each output's swing, slew thresholds of 50 % and 90 %, and arcs from both pins of each pair.
+     - The ``sta_chain_error_min`` and ``sta_chain_error_max`` rows, which pass in the run above at −3.26 % and 28.75 % at tt and −3.65 % and 28.17 % at ss. The kit's cells give +4.6 to +29.4 % at tt and +2.4 to +25.8 % at ss in the same bench. ``hand-chain-tt`` of ``tests/hand.test`` checks one edge of the bench against a deck of its own.
+     - none
+   * - 26
+     - Arcs from both pins with the pair switching together would time the slow twin from its 50 % point, long after the pair has crossed.
+     - high
+     - The model was chosen by the chain bench. At a 65 % output threshold both pins of a pair are stamped near their crossing, so the twin's arc adds only the spread between the two arrivals (−3.3 to +28.7 % at tt, against −16.6 to +28.7 % from the true pin alone at the same thresholds).
+     - The ``sta_chain`` rows, and the liberty, arcs and logic checks, which pass in the run above with the new model.
+     - none
