@@ -74,10 +74,6 @@ set limits [mcml::char::read_limits $limits_path]
 set mcml_levels [dict get $mcml::chain::families mcml levels]
 set header [slurp [file join $cases chain_header.lib]]
 set thresholds [mcml::chain::thresholds $header chain_header.lib]
-
-# Skip the kit's netlists where the kit is missing
-testConstraint kit [expr {[info exists env(PDK_ROOT)] && [file readable \
-    [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]]}]
 puts "chain: testing tcl/chain on the cases in tests/cases and the limits in $limits_path"
 
 # Read the OpenSTA report
@@ -321,7 +317,7 @@ test misses-not-number {an error that is not a number fails} -body {
 
 # Write the deck and the netlists
 
-test deck-committed {the generated deck equals benches/chain.sp} -constraints kit -body {
+test deck-committed {the generated deck equals benches/chain.sp} -body {
     set fixture [mcml::char::fixture [file join $root signoff mcml.toml]]
     expr {[mcml::chain::deck $root $fixture tcl/chain/write_deck.tcl] eq [slurp [file join $root benches chain.sp]]}
 } -result 1
@@ -337,7 +333,7 @@ test verilog-mcml-supplies {the mcml netlist never connects VDD or VSS} -body {
     regexp -all {\.(VDD|VSS)\(} [mcml::chain::verilog $root mcml]
 } -result 0
 
-test verilog-kit-ports {the kit netlist has the ports kin, hi and lo} -constraints kit -body {
+test verilog-kit-ports {the kit netlist has the ports kin, hi and lo} -body {
     set text [mcml::chain::verilog $root kit]
     list [lindex [split $text \n] 0] [regexp -all {\.(VDD|VSS)\(} $text]
 } -result {{module chains (kin, hi, lo);} 0}

@@ -23,6 +23,7 @@ make test   # runs the tcltest suites and signoff run signoff/mcml.toml
 | ngspice | 45 | simulation with the kit's PSP models |
 | KLayout | 0.30.8 | the kit's DRC deck, run by `signoff` |
 | OpenROAD | 26Q2 | placement and routing of the demonstrator block |
+| OpenSTA | 3.1.0 | timing of the chain bench's chains from Liberty |
 | tclsh | 8.6 with tcllib 2.0 | slice and loop packages, tcltest suites |
 | `signoff` | 1.6c | the project's sign-off |
 
@@ -167,11 +168,11 @@ An arc is run in two ngspice sessions. The first, the probe, runs the fastest sl
 
 Each output's swing for the delay and slew thresholds runs between its settled levels, which two operating points of every arc give with the related input low and high. An MCML output can pass its final level and creep back over several nanoseconds, for example as the bias loop recovers, so a level read at the end of the transient window would shift the slew thresholds. Where the side states of a pin turn an output over in opposite senses, as in the XOR2, the arc is written as `non_unate` with the slowest edge of the side states at each point.
 
-The thresholds and the arcs from both pins of a pair make Liberty time real chains, as the chain bench below measures. In a chain the pin of a pair that rises is fast and the pin that falls is slow, because the falling output approaches a load that works near saturation. The pair therefore crosses when both pins stand near 65 % of their swing, so an output threshold of 65 % stamps each output close to the time its pair crosses, and both pins of the next stage arrive together. The receiving cell switches at that crossing, which the characteriser's mirrored ramps place at the 50 % point of both inputs. The slew between 50 % and 90 % measures the part of each edge around the crossing, where a rising and a falling output move at similar rates, and leaves out the slow tail of the fall. The arc from the twin pin gives OpenSTA the later of the two arrivals of a pair, so a pair whose pins do not arrive together is timed from the later one.
+The thresholds and the arcs from both pins of a pair make Liberty time real chains, as the chain bench below measures. In a chain the pin of a pair that rises is fast and the pin that falls is slow, because the falling output approaches a load that works near saturation. The pair therefore crosses when both pins stand near 65 % of their swing, so an output threshold of 65 % stamps each output close to the time its pair crosses, and both pins of the next stage arrive together. The receiving cell switches at that crossing, which the characteriser's mirrored ramps place at the 50 % point of both inputs. The slew between 50 % and 90 % measures the part of each edge around the crossing, where a rising and a falling output move at rates within about a third of each other, and leaves out the slow tail of the fall. The arc from the twin pin gives OpenSTA the later of the two arrivals of a pair, so a pair whose pins do not arrive together is timed from the later one.
 
 An MCML cell draws its tail current whether or not it switches. The internal energy is therefore negative, and it cancels the load energy that a timing tool adds at every output edge. A delay at a slow input edge can be negative, because the output passes its delay threshold before the input reaches the middle of its swing.
 
-The own benches `benches/buf.sp`, `benches/and2.sp` and `benches/xor2.sp` are written apart from the characteriser. Each measures swing over every input vector, currents, the slowest delay at a fan-out of two cells of its own kind and the toggle rate. A two-level cell's outputs drive one load on its A pair and one on its B pair, each with its other input at 1, and its delay and toggle rate are the worst over the edges of A and of B. Each bench also wakes its cell from sleep at every input vector, with the inputs held at MCML levels and SLEEPB rising from VSS to VDD in 31 ps, and prints `wake_ns`, the largest time from the 50 % point of SLEEPB until the output that should stand low stays within 10 % of the vector's DC swing of its DC level awake. That output overshoots while VRFP recovers from the load gates' charge, so it settles well after it first reaches its level. No `wake_ns` is printed when the output leaves that band in the second half of the 12 ns transient. `tests/hand.test` compares those figures with hand calculations and second simulations, among them the tail's drain-source voltage of each two-level cell at ss against VDD less the lower device's VGS, and the buffer's `wake_ns` at tt against transients of its own.
+The own benches `benches/buf.sp`, `benches/and2.sp` and `benches/xor2.sp` are written apart from the characteriser. Each measures swing over every input vector, currents, the slowest delay at a fan-out of two cells of its own kind and the toggle rate. A two-level cell's outputs drive one load on its A pair and one on its B pair, each with its other input at 1, and its delay and toggle rate are the worst over the edges of A and of B. Each bench also wakes its cell from sleep at every input vector, with the inputs held at MCML levels and SLEEPB rising from VSS to VDD in 31 ps, and prints `wake_ns`, the largest time from the 50 % point of SLEEPB until the output that should stand low stays within 10 % of the vector's DC swing of its DC level awake. That output overshoots while VRFP recovers from the load gates' charge, so it settles well after it first reaches its level. No `wake_ns` is printed when the output leaves that band in the second half of the 12 ns transient. `tests/hand.test` compares those figures with hand calculations and second simulations, among them the tail's drain-source voltage of each two-level cell at ss against VDD less the lower device's VGS, and the buffer's `wake_ns` at tt against transients of its own. The benches take each delay at the middle of the output's DC swing, where Liberty takes it at 65 %, so `hand-delay-liberty-tt` and `-ss` time the buffer's transient again at Liberty's thresholds before they compare it with Liberty.
 
 ### Chain bench
 
