@@ -39,7 +39,7 @@ The kit's ``sg13g2_buf_1``, ``sg13g2_and2_1`` and ``sg13g2_xor2_1`` run through 
 Models tried
 ------------
 
-Each model below is a Liberty file of the four cells at both corners. The first is the committed Liberty of commit ba9a564. The others were characterised on the build machine on 23 December 2026 by the characteriser of commit a676191 with the thresholds and arcs of the row, except the rows with scaled pin capacitance, whose A, A_N, B and B_N capacitances were multiplied in the text of the row above them. Thresholds are shares of each pin's swing from its low level. Every model drives the characterisation with a straight ramp, so the ``[models] waveform`` of the configuration is unset.
+Each model below is a Liberty file of the four cells at both corners. The first is the committed Liberty of commit ba9a564. The others were characterised on the build machine on 23 December 2026 by the characteriser of commit a676191 with the thresholds and arcs of the row, except the rows with scaled pin capacitance, whose A, A_N, B and B_N capacitances were multiplied in the text of the unscaled file with the same arcs and thresholds. Thresholds are shares of each pin's swing from its low level. Every model drives the characterisation with a straight ramp, so the ``[models] waveform`` of the configuration is unset.
 
 .. list-table::
    :header-rows: 1
