@@ -31,10 +31,7 @@ if {[catch {
     set figures {}
     dict for {family liberty} $libraries {
         puts "chain: timing the $family chains from $liberty"
-        set thresholds [mcml::chain::thresholds [mcml::chain::read_text $liberty Liberty] $liberty]
-        set edges [mcml::chain::simulated $wave $levels $family $vdd $thresholds]
-        set arrivals [mcml::chain::run_sta $root $folder $family $liberty $thresholds]
-        set compared [mcml::chain::compare $edges $arrivals]
+        set compared [mcml::chain::time_chains $root $folder $family $liberty $wave $levels $vdd]
         puts [join [mcml::chain::report_lines $family $compared] \n]
         set prefix [expr {$family eq "mcml" ? "" : "kit_"}]
         dict for {end edge} [mcml::chain::extremes $compared] {

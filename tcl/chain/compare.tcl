@@ -27,9 +27,7 @@ foreach liberty $libraries {
     set here [file join $folder compare $n]
     file mkdir $here
     puts "== $liberty"
-    set thresholds [mcml::chain::thresholds [mcml::chain::read_text $liberty Liberty] $liberty]
-    set edges [mcml::chain::simulated $wave $levels $family $vdd $thresholds]
-    set compared [mcml::chain::compare $edges [mcml::chain::run_sta $root $here $family $liberty $thresholds]]
+    set compared [mcml::chain::time_chains $root $here $family $liberty $wave $levels $vdd]
     puts [join [mcml::chain::report_lines $family $compared] \n]
     dict for {name ends} [mcml::chain::by_chain $compared] {
         puts [format "chain %-10s from %+6.1f to %+6.1f %%" $name {*}$ends]

@@ -343,6 +343,16 @@ proc mcml::chain::compare {edges arrivals} {
     return $found
 }
 
+# Time a family's chains of one run from a Liberty file
+#
+# The transient is stamped at the file's thresholds, OpenSTA runs in the
+# folder, and each edge comes back with its error.
+proc mcml::chain::time_chains {root folder family liberty wave levels vdd} {
+    set thresholds [thresholds [read_text $liberty Liberty] $liberty]
+    set edges [simulated $wave $levels $family $vdd $thresholds]
+    return [compare $edges [run_sta $root $folder $family $liberty $thresholds]]
+}
+
 # Return the words that name one edge
 proc mcml::chain::describe {edge} {
     return "chain [dict get $edge chain] stage [dict get $edge stage] [dict get $edge pin] [dict get $edge direction] after the drive's [dict get $edge drive_direction]"
