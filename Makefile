@@ -14,6 +14,7 @@ CHAR := $(addprefix tcl/char/,spice.tcl cells.tcl measure.tcl decks.tcl run.tcl 
 	jobs.tcl job.tcl characterise.tcl pkgIndex.tcl verilog.tcl) benches/bias_fixture.sp signoff/mcml.toml
 MODEL := $(addprefix tcl/char/,liberty.tcl verilog.tcl write_verilog.tcl)
 WORKERS ?= $(shell nproc)
+SAMPLES ?= 20
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
@@ -23,7 +24,7 @@ KIT_SPICE := $(KIT:%=$(BUILD)/extracted/%.spice)
 LIBS := $(BUILD)/lib/mcml_tt.lib $(BUILD)/lib/mcml_ss.lib
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all layouts extracted liberty models views datasheets test clean
+.PHONY: all layouts extracted liberty models views datasheets mismatch test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -76,6 +77,12 @@ views: all
 	done
 	cp $(LIBS) lib/
 	tclsh tcl/chain/write_deck.tcl benches/chain.sp
+
+# Measure each bias device group's share of the replica's swing spread
+mismatch: $(BUILD)/extracted/mcml_bias_1.spice
+	rm -rf $(BUILD)/mismatch/contributions
+	MCML_WORKERS=$(WORKERS) tclsh tcl/mismatch/contributions.tcl $(BUILD)/mismatch/contributions \
+		cells/mcml_bias_1/mcml_bias_1.tcl $< benches/bias_fixture.sp $(SAMPLES)
 
 # Write the datasheets from one named sign-off run
 datasheets:

@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here misses.tcl]
-set required {slice.test netlist.test char.test chain.test hand.test views.test runner.test bias.test}
+set required {slice.test netlist.test char.test chain.test hand.test views.test runner.test bias.test mismatch.test}
 set passed 0
 set skipped 0
 set broken {}

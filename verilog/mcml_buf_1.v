@@ -17,10 +17,10 @@ module mcml_buf_1 (A, A_N, Y, Y_N, SLEEPB, VRFP, VRFN);
   specify
     (A => Y) = (0.094, 0.075);
     (A_N => Y) = (0.094, 0.075);
-    (SLEEPB => Y) = (0.463, 0.461);
+    (SLEEPB => Y) = (0.460, 0.458);
     (A => Y_N) = (0.091, 0.074);
     (A_N => Y_N) = (0.091, 0.074);
-    (SLEEPB => Y_N) = (0.457, 0.460);
+    (SLEEPB => Y_N) = (0.455, 0.457);
   endspecify
 endmodule
 `endcelldefine

@@ -3,11 +3,11 @@
 *.PININFO IREF:I SLEEPB:I VRFP:O VRFN:O VDD:B VSS:B
 MINVP_1 SLEEP SLEEPB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 MINVN_1 SLEEP SLEEPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-MREFD_1 IREF IREF NS VSS sg13_lv_nmos w=0.4u l=0.5u
+MREFD_1 IREF IREF NS VSS sg13_lv_nmos w=0.67u l=1u
 MFOOT_1 NS SLEEPB VSS VSS sg13_lv_nmos w=0.67u l=0.13u
 MFOOT_2 NS SLEEPB VSS VSS sg13_lv_nmos w=0.67u l=0.13u
 MFOOT_3 NS SLEEPB VSS VSS sg13_lv_nmos w=0.67u l=0.13u
-MUPN_1 PG IREF NS VSS sg13_lv_nmos w=0.4u l=0.5u
+MUPN_1 PG IREF NS VSS sg13_lv_nmos w=0.67u l=1u
 MUPD_1 PG PG VDD VDD sg13_lv_pmos w=1u l=0.5u
 MUPS_1 VRFN PG VDD VDD sg13_lv_pmos w=1u l=0.5u
 MUPS_2 VRFN PG VDD VDD sg13_lv_pmos w=1u l=0.5u
@@ -38,10 +38,10 @@ MREFSINK_1 REF VRFN VSS VSS sg13_lv_nmos w=0.4u l=0.5u
 MREFSINK_2 REF VRFN VSS VSS sg13_lv_nmos w=0.4u l=0.5u
 MREFSINK_3 REF VRFN VSS VSS sg13_lv_nmos w=0.4u l=0.5u
 MREFSINK_4 REF VRFN VSS VSS sg13_lv_nmos w=0.4u l=0.5u
-MREPF_1 VDD REP REPS VSS sg13_lv_nmos w=0.5u l=0.13u
-MREPF_2 VDD REP REPS VSS sg13_lv_nmos w=0.5u l=0.13u
-MREFF_1 VDD REF REFS VSS sg13_lv_nmos w=0.5u l=0.13u
-MREFF_2 VDD REF REFS VSS sg13_lv_nmos w=0.5u l=0.13u
+MREPF_1 VDD REP REPS VSS sg13_lv_nmos w=0.67u l=0.5u
+MREPF_2 VDD REP REPS VSS sg13_lv_nmos w=0.67u l=0.5u
+MREFF_1 VDD REF REFS VSS sg13_lv_nmos w=0.67u l=0.5u
+MREFF_2 VDD REF REFS VSS sg13_lv_nmos w=0.67u l=0.5u
 MREPFS_1 REPS VRFN VSS VSS sg13_lv_nmos w=0.4u l=0.5u
 MREFFS_1 REFS VRFN VSS VSS sg13_lv_nmos w=0.4u l=0.5u
 MPBN_1 PB VRFN VSS VSS sg13_lv_nmos w=0.4u l=0.5u

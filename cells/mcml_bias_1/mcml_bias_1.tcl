@@ -5,6 +5,9 @@ mcml::slice::cell {
     cell mcml_bias_1
     function bias
     resistor {w 0.5 l 18.1}
+    reference {w 0.67 l 1.0}
+    shifter {w 0.67 l 0.5}
+    sink {w 0.4 l 0.5}
     pair {w 1.0 l 0.5 nf 2}
     mirror {w 0.67 l 1.0 nf 6}
     tail {w 1.0 l 0.5 nf 4}

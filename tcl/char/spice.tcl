@@ -69,6 +69,19 @@ proc mcml::char::read_text {path what} {
 # OMP_NUM_THREADS does not reach it. A run that fails or prints an error
 # raises an error that names its log.
 proc mcml::char::run {folder deck} {
+    set path [prepare $folder $deck]
+    return [finish $folder [catch {
+        exec {*}[list sh -c "cd \"\$1\" && shift && exec \"\$@\" > run.log 2>&1" sh $folder {*}[command]]
+    } message] $message]
+}
+
+# Return the command line that runs run.sp in a prepared folder
+proc mcml::char::command {} {
+    return [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp]
+}
+
+# Write a deck and the kit's .spiceinit into a run folder
+proc mcml::char::prepare {folder deck} {
     global env
     file mkdir $folder
     set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
@@ -85,13 +98,13 @@ proc mcml::char::run {folder deck} {
     set channel [open $path w]
     puts -nonewline $channel $deck
     close $channel
+    return $path
+}
 
-    # Run with the kit named
+# Read a finished run's log, or fail naming it
+proc mcml::char::finish {folder status message} {
+    set path [file join $folder run.sp]
     set log [file join $folder run.log]
-    set command [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp]
-    set status [catch {
-        exec {*}[list sh -c "cd \"\$1\" && shift && exec \"\$@\" > run.log 2>&1" sh $folder {*}$command]
-    } message]
     set text ""
     if {[file readable $log]} {
         set channel [open $log r]

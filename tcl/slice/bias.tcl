@@ -5,6 +5,9 @@ namespace eval mcml::slice {
     variable bias_schema [dict create \
         cell word function word \
         resistor {w number l number} \
+        reference {w number l number} \
+        shifter {w number l number} \
+        sink {w number l number} \
         pair {w number l number nf number} \
         mirror {w number l number nf number} \
         tail {w number l number nf number} \
@@ -35,6 +38,9 @@ proc mcml::slice::bias_params {params} {
     if {[dict get $params function] ne "bias"} {
         error "bias cell function '[dict get $params function]' is not 'bias'"
     }
+    check_device "IREF diode" nmos [dict get $params reference w] [dict get $params reference l]
+    check_device "level shifter" nmos [dict get $params shifter w] [dict get $params shifter l]
+    check_device "shifter sink" nmos [dict get $params sink w] [dict get $params sink l]
     check_device "amplifier pair" pmos [dict get $params pair w] [dict get $params pair l]
     check_device "amplifier tail" pmos [dict get $params tail w] [dict get $params tail l]
     check_device "amplifier mirror" nmos [dict get $params mirror w] [dict get $params mirror l]
@@ -95,11 +101,12 @@ proc mcml::slice::bias_devices {params} {
     # Only NMOS devices touch IREF, so none conducts in deep sleep when
     # the IREF source's supply is above VDD. The mirror shares the
     # footer, so both sources see the same drop across it.
-    lappend devices [list REFD nmos IREF IREF NS VSS 0.4 $lt 1]
+    set r [dict get $params reference]
+    lappend devices [list REFD nmos IREF IREF NS VSS [dict get $r w] [dict get $r l] 1]
     lappend devices [list FOOT nmos NS SLEEPB VSS VSS 0.67 0.13 3]
 
     # Mirror IREF up to one unit current in the VRFN diode
-    lappend devices [list UPN nmos PG IREF NS VSS 0.4 $lt 1]
+    lappend devices [list UPN nmos PG IREF NS VSS [dict get $r w] [dict get $r l] 1]
     lappend devices [list UPD pmos PG PG VDD VDD 1.0 0.5 1]
     lappend devices [list UPS pmos VRFN PG VDD VDD 1.0 0.5 $ratio]
     lappend devices [list PGOFF pmos PG SLEEPB VDD VDD 0.5 0.13 1]
@@ -117,10 +124,12 @@ proc mcml::slice::bias_devices {params} {
     lappend devices [list REFSINK nmos REF VRFN VSS VSS 0.4 $lt 4]
 
     # Shift the replica and the target down to the PMOS pair
-    lappend devices [list REPF nmos VDD REP REPS VSS 0.5 0.13 2]
-    lappend devices [list REFF nmos VDD REF REFS VSS 0.5 0.13 2]
-    lappend devices [list REPFS nmos REPS VRFN VSS VSS 0.4 $lt 1]
-    lappend devices [list REFFS nmos REFS VRFN VSS VSS 0.4 $lt 1]
+    set f [dict get $params shifter]
+    lappend devices [list REPF nmos VDD REP REPS VSS [dict get $f w] [dict get $f l] 2]
+    lappend devices [list REFF nmos VDD REF REFS VSS [dict get $f w] [dict get $f l] 2]
+    set k [dict get $params sink]
+    lappend devices [list REPFS nmos REPS VRFN VSS VSS [dict get $k w] [dict get $k l] 1]
+    lappend devices [list REFFS nmos REFS VRFN VSS VSS [dict get $k w] [dict get $k l] 1]
 
     # Bias the amplifier's PMOS tail
     lappend devices [list PBN nmos PB VRFN VSS VSS 0.4 $lt 1]

@@ -93,8 +93,12 @@ proc mcml::slice::bias_plan {params} {
     set x [place_chain DN [grid_up [expr {$x + 0.51}]] {{REFD IREF NS} {UPN NS PG}}]
 
     # Place the mirrors and VRFN diode
+    #
+    # The PMOS mirror starts at most 0.85 um left of the IREF mirror's
+    # drain column, so that the PG lift keeps clear of the mirror's
+    # VRFN lift however long the IREF diode is.
     set y [place_chain GP [chain_col DN 0] {{PGOFF VDD PG}}]
-    place_chain MP [expr {$y + 0.51}] {{UPD PG VDD} {UPS VDD VRFN} {UPS VRFN VDD} {UPS VDD VRFN} {UPS VRFN VDD} {UPS VDD VRFN}}
+    place_chain MP [snap [expr {max($y + 0.51, [chain_col DN 2] - 0.85)}]] {{UPD PG VDD} {UPS VDD VRFN} {UPS VRFN VDD} {UPS VDD VRFN} {UPS VRFN VDD} {UPS VDD VRFN}}
     set x [place_chain VN [expr {$x + 0.51}] {{VRFND VSS VRFN} {VRFND VRFN VSS} {VRFND VSS VRFN} {VRFND VRFN VSS}}]
 
     # Place the REF shifter and sink
@@ -295,7 +299,8 @@ proc mcml::slice::bias_route_right {lower upper} {
         wire_y [chain_col DS $i] $under [bias_cvia DS $i]
     }
     set xg [snap [expr {([chain_col VN 4] + [chain_col NA 0]) / 2.0}]]
-    chain_strip NA 0 1 [expr {[chain_gate NA 0] - 0.13 - $xg + 0.15}]
+    lassign [lindex [chain_field NA gates] 0] g l
+    chain_strip NA 0 1 [expr {$g - [gate_half $l] - $xg + 0.15}]
     wire_y $xg $under [chain_gvia NA $xg]
     wire_x $under $xg $xr
 
@@ -401,7 +406,8 @@ proc mcml::slice::bias_route_right {lower upper} {
 
     # Run REP under the band and up to the load
     set xg [snap [expr {[chain_col NB 2] + 0.25}]]
-    chain_strip NB 0 1 0 [expr {$xg + 0.15 - [chain_gate NB 1] - 0.13}]
+    lassign [lindex [chain_field NB gates] 1] g l
+    chain_strip NB 0 1 0 [expr {$xg + 0.15 - $g - [gate_half $l]}]
     wire_y $xg $under [chain_gvia NB $xg]
     foreach i {1 3} {
         wire_y [chain_col ST $i] $under [bias_cvia ST $i]
