@@ -20,13 +20,13 @@ Findings of the plan review
      - Cells sized one at a time cannot share one replica bias, and a buffer with another load or tail swings from 0.11 V to 1.04 V.
      - high
      - One library unit (load, tail, unit current) in ``tcl/slice/unit.tcl``, and every cell built from whole units.
-     - The swing and ``loop_error_pct`` rows, and ``tests/loop.test``. In the sign-off run named in ``doc/ci.rst`` the buffer's swing rows pass with VRFP and VRFN from ``mcml_bias_1``, at 0.432 V at tt and 0.463 V at ss.
+     - The swing and ``loop_error_pct`` rows, and ``tests/loop.test``. In the sign-off run of commit 00479a8 on the build machine the buffer's swing rows pass with VRFP and VRFN from ``mcml_bias_1``, at 0.433 V at tt and 0.464 V at ss.
      - ``mcml:spec:*_loop``, ``plan:test:loop``
    * - 2
      - A single-level replica overstates the swing of two-level cells, so an AND2 swings 0.321 V at tt with the replica 10 % low.
      - medium
      - A two-level replica, a bias swing error of at most 5 %, and swing taken over every input vector.
-     - The ``bias_swing`` row, which passes in the sign-off run named in ``doc/ci.rst`` with the two-level replica 0.05 % from 0.40 V at tt and 2.29 % at ss, and the swing rows of the AND2, XOR2 and latch. In the same run the AND2 swings 0.394 to 0.400 V at tt and 0.396 to 0.408 V at ss over every input vector, and the XOR2 0.394 V at tt and 0.396 V at ss.
+     - The ``bias_swing`` row, which passes in the sign-off run of commit 00479a8 on the build machine with the two-level replica 0.38 % from 0.40 V at tt and 2.38 % at ss, and the swing rows of the AND2, XOR2 and latch. In the same run the AND2's least swing over every input vector is 0.395 V at tt and 0.396 V at ss and its greatest 0.408 V, and the XOR2 swings 0.395 V at tt and 0.396 V at ss.
      - ``mcml:spec:dlat_*``
    * - 3
      - The latch wakes holding D rather than its stored state.
@@ -38,7 +38,7 @@ Findings of the plan review
      - A waking group pushes about 180 fC into VRFP and drives the swing above the ceiling for about 18 ns.
      - medium
      - One bias cell a sleep group, at most 64 unit load pairs a group, phase margin at both ends, and a group wake-up row.
-     - The ``bias_group_wake``, ``bias_stability_small`` and ``bias_stability_large`` rows, measured by ``benches/bias.sp`` and ``benches/bias_loop.tcl`` with 64 buffers on wired bias nets. In the sign-off run named in ``doc/ci.rst`` the group wakes in 24.7 ns at tt and 36.3 ns at ss, and the phase margin is 54.6 and 65.1 degrees with one buffer and 78.1 and 83.2 degrees with the group. ``tests/hand.test`` checks the margin with one buffer against the overshoot of a step.
+     - The ``bias_group_wake``, ``bias_stability_small`` and ``bias_stability_large`` rows, measured by ``benches/bias.sp`` and ``benches/bias_loop.tcl`` with 64 buffers on wired bias nets. In the sign-off run of commit 00479a8 on the build machine the group wakes in 21.3 ns at tt and 26.6 ns at ss, and the phase margin is 49.8 and 58.9 degrees with one buffer and 76.1 and 80.3 degrees with the group. ``tests/hand.test`` checks the margin with one buffer against the overshoot of a step.
      - none
    * - 5
      - The sleep ratio is 4.3e-4 to 6.0e-4 at ff, 1.32 V and 125 °C.
@@ -98,12 +98,12 @@ These cases were found by reading the plan and the specification. Each concerns 
    * - 2.3
      - ``bias.wake_ns`` names no load. The 10 µA reference needs about 58 ns to raise 1.28 pF of tail gates by 0.45 V, against about 1 ns with one cell.
      - medium
-     - ``bias.wake_ns`` is measured with a full group of 64 units on VRFN and VRFP, wiring included, and the cells' SLEEPB low. ``benches/bias.sp`` does so with 64 buffers, and the bias cell mirrors IREF up five times into VRFN so that the tail gates charge from 50 µA. In the sign-off run named in ``doc/ci.rst`` the wake-up takes 17.7 ns at tt and 26.9 ns at ss.
+     - ``bias.wake_ns`` is measured with a full group of 64 units on VRFN and VRFP, wiring included, and the cells' SLEEPB low. ``benches/bias.sp`` does so with 64 buffers, and the bias cell mirrors IREF up five times into VRFN so that the tail gates charge from 50 µA. In the sign-off run of commit 00479a8 on the build machine the wake-up takes 17.5 ns at tt and 23.2 ns at ss.
      - none
    * - 2.4
      - The IREF input can keep sinking 10 µA in deep sleep while ``bias.sleep_ratio`` counts only VDD current.
      - medium
-     - The bias cell opens the IREF path in deep sleep, and its bench adds the IREF current to the sleep current. ``mcml_bias_1`` puts a SLEEPB-gated footer under its reference diode and that diode's mirror, and ``benches/bias.sp`` sources IREF from a PMOS mirror that stops when the footer opens. In the sign-off run named in ``doc/ci.rst`` the sleep ratio is 3.9e-6 at tt and 4.9e-5 at ss.
+     - The bias cell opens the IREF path in deep sleep, and its bench adds the IREF current to the sleep current. ``mcml_bias_1`` puts a SLEEPB-gated footer under its reference diode and that diode's mirror, and ``benches/bias.sp`` sources IREF from a PMOS mirror that stops when the footer opens. In the sign-off run of commit 00479a8 on the build machine the sleep ratio is 4.0e-6 at tt and 4.9e-5 at ss.
      - none
    * - 2.5
      - ``demo.errors`` can pass on ideal wires between cells and at any slow clock.
@@ -128,7 +128,7 @@ A fault hunt against the plan's requirements covered the schematic of ``mcml_bia
    * - 3.1
      - Device mismatch alone moves the replica swing by 8.7 % (one sigma) at tt, and 22 of 40 mismatch samples fall outside 5 %. The single 0.4/0.5 µm reference diode and its mirror give most of it.
      - high
-     - Larger matched devices in the IREF mirror chain and the followers, and a mismatch row for the bias swing. Not made yet.
+     - Larger IREF diode, mirror and level shifters (see finding 25 under "Bias mismatch" below). The spread is not yet inside 5 %.
      - ``hand-bias-mismatch-tt``, listed as ``test:hand.test:hand-bias-mismatch-tt``
    * - 3.2
      - The bias cell's SLEEPB lies on the slices' SLEEPB track under the same name. A block that bridges every gap of a group's row shorts it to the group's SLEEPB, and light sleep becomes deep sleep, which no bench row notices.
@@ -139,7 +139,7 @@ A fault hunt against the plan's requirements covered the schematic of ``mcml_bia
      - With the reference on a supply 10 % above VDD at ss, the PMOS of the IREF pass gate conducts in deep sleep, and the sleep ratio is 1.24e-4.
      - medium
      - The pass gate is replaced by a SLEEPB-gated footer under the reference diode and its mirror, so IREF has no path in deep sleep.
-     - ``hand-bias-sleep-high-reference``, which gives 4.9e-5 in the CI run named in ``doc/ci.rst``
+     - ``hand-bias-sleep-high-reference``, which gives 4.8e-5 in a run of ``tests/hand.test`` on commit 00479a8
    * - 3.4
      - The swing target follows the resistor corner and the supply apart from the process corner: +7.4 % with tt devices and worst resistors, −10.1 % with best resistors, −6.6 % with ss devices and typical resistors.
      - medium
@@ -243,3 +243,38 @@ The plan's review of the first four cells found that Liberty timed real chains o
      - The model was chosen by the chain bench. At a 65 % output threshold both pins of a pair are stamped near their crossing, so the twin's arc adds only the spread between the two arrivals (−3.3 to +28.7 % at tt, against −16.6 to +28.7 % from the true pin alone at the same thresholds).
      - The ``sta_chain`` rows, and the liberty, arcs and logic checks, which pass in the run above with the new model.
      - none
+
+Bias mismatch
+-------------
+
+The plan's review found that the bias cell's own mismatch would fill the swing window before any unit is chosen. The figures below come from ``make mismatch SAMPLES=100`` of commit 00479a8 on the build machine on 23 December 2026, from the same script on the extracted netlist of commit 0814445, and from schematic simulations of the bias cell with the sizes changed one at a time (``tcl/mismatch`` on a scratch netlist written from ``bias_devices``, which is not kept in the repository), and from operating points of the extracted cell. The README's bias section gives the whole split by device group.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 22 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending key
+   * - 25
+     - The replica's swing spreads with a sigma of 10.5 % (41.9 mV) over 100 mismatch samples at tt, 7.15 % over the 20 seeds of ``hand-bias-mismatch-tt``, mostly from the single-finger IREF diode and mirror (22.4 and 23.8 mV) and the level shifters (18.1 mV).
+     - high
+     - The IREF diode and mirror grew to 0.67/1.0 µm and the shifters to two 0.67/0.5 µm fingers, which brings the sigma to 6.6 % over 100 samples (7.44 % over the 20 seeds). The target current still passes three mirror stages, one of them the VRFN diode at the unit tail's size (9.7 mV alone), so the 2 % goal is not met.
+     - ``hand-bias-mismatch-tt`` and ``hand-bias-mismatch-sigma-tt`` of ``tests/hand.test``, and ``make mismatch``.
+     - ``plan:bias:mismatch_sigma``, ``test:hand.test:hand-bias-mismatch-tt``
+   * - 25.1
+     - With the target sink's gate on the IREF diode (one mirror stage), and the shifters, their sinks and the amplifier enlarged, the sigma over 20 samples falls to 2.6 % in schematic simulations. But the target's drop then reads 6.4 % higher at ss than at tt, where the rppd sits at its worst-case corner and 125 °C, and the amplifier's offset adds to it (the swing read 17 % high at ss).
+     - high
+     - None yet. Such a target needs a reference current that follows the rppd, or a target that is centred between the resistor corners, and an amplifier that keeps its gain at ss.
+     - None.
+     - ``probe:bias_target_corner``
+   * - 25.2
+     - On the extracted cell at ss the amplifier's mirror output stands at VDS 0.195 V against a saturation voltage of 0.212 V, so its gain falls to about 10 and the replica sits 27 mV above the target. The ss swing row passes only because the mirror chain gives a target 4.3 % low, and any sizing that changes the chain's corner behaviour moves the ss swing by several per cent.
+     - high
+     - None yet. The amplifier's output stage needs its gain at VRFP near 0.2 V.
+     - ``hand-bias-amplifier-saturation-ss`` of ``tests/hand.test``, and the ``bias_swing`` row at ss, which passes at 2.38 % in the run of 00479a8.
+     - ``test:hand.test:hand-bias-amplifier-saturation-ss``
+

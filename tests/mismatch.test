@@ -305,4 +305,12 @@ test mismatch-largest-5 {a short row fails} -body {
     mcml::mismatch::largest {{replica 1.0 0.25}}
 } -returnCodes error -result {contribution row 'replica 1.0 0.25' is garbled}
 
+test mismatch-largest-6 {a row that names no known group fails} -body {
+    mcml::mismatch::largest {{replica 1.0 0.25 20.0} {{spare diode} 2.0 0.5 80.0}}
+} -returnCodes error -result {contribution row names no known group: 'spare diode'}
+
+test mismatch-lines-5 {a model name in upper case is still a kit device} -body {
+    mcml::mismatch::device_lines "X7 VDD REF REFS VSS SG13_LV_NMOS w=0.67u l=0.5u"
+} -result {{X7 {VDD REF REFS VSS} sg13_lv_nmos}}
+
 cleanupTests

@@ -40,7 +40,7 @@ The project needs the command `signoff`, which judges the built library against 
 | `mcml_buf_1` | `Y = A & SLEEPB`, `Y_N = !A & SLEEPB` | 12.00 × 3.78 µm | 45.36 µm² | drawn, model, swing and sleep checks pass |
 | `mcml_and2_1` | `Y = A & B & SLEEPB`, `Y_N = !(A & B) & SLEEPB` | 17.28 × 3.78 µm | 65.32 µm² | drawn, model, swing and sleep checks pass |
 | `mcml_xor2_1` | `Y = (A ^ B) & SLEEPB`, `Y_N = !(A ^ B) & SLEEPB` | 19.20 × 3.78 µm | 72.58 µm² | drawn, model, swing and sleep checks pass |
-| `mcml_bias_1` | replica bias of one sleep group, no logic | 60.48 × 3.78 µm | 228.61 µm² | drawn checks and every bias row pass |
+| `mcml_bias_1` | replica bias of one sleep group, no logic | 63.36 × 3.78 µm | 239.50 µm² | drawn checks and every bias row pass |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/mcml.toml` in the CI run named in `doc/ci.rst`. The kit's `sg13g2_buf_1`, `sg13g2_and2_1` and `sg13g2_xor2_1` cover 7.26, 9.07 and 14.52 µm², because they have no tail source, no load pair and no sleep control. The other cells of the library are listed in `signoff/pending` until they are built. The measured figures of each logic cell and of the kit's cell beside it are in its datasheet under `doc/datasheets`.
 
@@ -92,7 +92,7 @@ In the layout the NMOS fingers stand in one row under the loads, and neighbourin
 
 ## Bias cell
 
-`mcml_bias_1` sets VRFP and VRFN for one sleep group. It sinks 10 µA at IREF into a reference diode, mirrors it up five times into a diode of one unit tail, and that diode's gate is VRFN. A replica of one unit (a unit load with its gate on VRFP over a two-level stack of fully switched devices and a unit tail on VRFN) is held one swing below VDD by an amplifier that drives VRFP. The target is VDD less the drop of a 40 µA copy of the unit current across an `rppd` resistor. Both the replica output and the target are shifted down by NMOS source followers into a PMOS pair with an NMOS mirror load, whose output is VRFP, and a 20 µm² PMOS gate capacitor to VDD sets the loop's dominant pole. The device list is kept in `tcl/slice/bias.tcl`, the layout in `tcl/slice/bias_layout.tcl`, and the resistor and the amplifier's sizes in the layout source `cells/mcml_bias_1/mcml_bias_1.tcl`.
+`mcml_bias_1` sets VRFP and VRFN for one sleep group. It sinks 10 µA at IREF into a reference diode, mirrors it up five times into a diode of one unit tail, and that diode's gate is VRFN. A replica of one unit (a unit load with its gate on VRFP over a two-level stack of fully switched devices and a unit tail on VRFN) is held one swing below VDD by an amplifier that drives VRFP. The target is VDD less the drop of a 40 µA copy of the unit current across an `rppd` resistor. Both the replica output and the target are shifted down by NMOS source followers into a PMOS pair with an NMOS mirror load, whose output is VRFP, and a 20 µm² PMOS gate capacitor to VDD sets the loop's dominant pole. The device list is kept in `tcl/slice/bias.tcl`, the layout in `tcl/slice/bias_layout.tcl`, and the sizes of the resistor, the IREF diode and its mirror, the level shifters, their sinks and the amplifier in the layout source `cells/mcml_bias_1/mcml_bias_1.tcl`.
 
 | pin | direction | layer | level |
 |---|---|---|---|
@@ -110,9 +110,39 @@ While SLEEPB is low a footer under the reference diode and its mirror is off, so
 | light sleep | low | high | the bias cell only |
 | deep sleep | low | low | leakage only, IREF blocked |
 
-The bias cell may enter deep sleep only after its group's SLEEPB is low, and it must be awake again no later than the group. A cell that is awake while its bias cell sleeps sees VRFP at VDD and VRFN at VSS, so both its outputs stand near VDD and its level is invalid. The bias cell's SLEEPB is a net of its own and is never joined to the SLEEPB of its group. Its SLEEPB track lies at the height of the slices' SLEEPB track, so a block must not bridge the bias cell's track piece to a neighbouring slice's. The cell is 60.48 µm wide, and its Liberty cell is marked `dont_use`, because it has no logic.
+The bias cell may enter deep sleep only after its group's SLEEPB is low, and it must be awake again no later than the group. A cell that is awake while its bias cell sleeps sees VRFP at VDD and VRFN at VSS, so both its outputs stand near VDD and its level is invalid. The bias cell's SLEEPB is a net of its own and is never joined to the SLEEPB of its group. Its SLEEPB track lies at the height of the slices' SLEEPB track, so a block must not bridge the bias cell's track piece to a neighbouring slice's. The cell is 63.36 µm wide, and its Liberty cell is marked `dont_use`, because it has no logic.
 
-The swing target is the sum of a resistor drop and the amplifier's offset. The drop follows the rppd sheet resistance, which the kit's worst-case resistor corner raises from 260 to 286 ohm per square (10 %) before the rise with temperature, and the offset differs between the corners. The resistor length was chosen in schematic simulations to centre the replica swing between tt and ss, so the swing also moves with the supply alone. `tests/hand.test` probes the extracted cell off the sign-off corners. In the CI run named in `doc/ci.rst` it found the replica swing 3.71 % low at 1.08 V with typical devices at 25 °C, and 1.33 % low at ff_hot. With one process corner and another resistor corner the swing leaves 5 %, and those cases stand in `signoff/pending`.
+The swing target is the sum of a resistor drop and the amplifier's offset. The drop follows the rppd sheet resistance, which the kit's worst-case resistor corner raises from 260 to 286 ohm per square (10 %) before the rise with temperature, and the offset differs between the corners. The resistor length was chosen in schematic simulations to centre the replica swing between tt and ss, so the swing also moves with the supply alone. `tests/hand.test` probes the extracted cell off the sign-off corners. In a run of `tests/hand.test` on commit 00479a8 on the build machine it found the replica swing 3.42 % low at 1.08 V with typical devices at 25 °C, and 2.52 % low at ff_hot. With one process corner and another resistor corner the swing leaves 5 %, and those cases stand in `signoff/pending`.
+
+### Mismatch
+
+The replica's swing sets the swing of every cell in the group, so the bias cell's own device mismatch moves the whole group. `make mismatch` samples the kit's `mos_tt_mismatch` and `res_typ_mismatch` models on the extracted cell at tt, with fixed seeds, once with every device sampled and once for each device group with the kit's `mm_ok=0` on every other device. It writes the table to `build/mismatch/contributions/contributions.txt` (`SAMPLES=100` takes 100 seeds in place of 20). The reference fixture's mirror is sampled as a group of its own, because it stands for the chip's reference.
+
+The split below comes from `make mismatch SAMPLES=100` of commit 00479a8 on the build machine with 8 workers (about 3 minutes), and the earlier column from the same script on the extracted netlist and sizes of commit 0814445. Each figure is the sigma of the replica's swing, in mV, with one group sampled.
+
+| group | devices | before (0814445) | after (00479a8) |
+|---|---|---|---|
+| reference diode | REFD | 22.4 | 12.1 |
+| IREF mirror | UPN | 23.8 | 12.6 |
+| PMOS mirror | UPD, UPS | 7.3 | 8.1 |
+| VRFN diode | VRFND | 9.8 | 9.7 |
+| target sink | REFSINK | 10.6 | 10.7 |
+| target resistor | R1 | 2.2 | 2.2 |
+| level shifters | REPF, REFF | 18.1 | 6.3 |
+| shifter sinks | REPFS, REFFS | 7.0 | 8.1 |
+| amplifier pair | PAIRA, PAIRB | 4.6 | 3.5 |
+| amplifier load | MIRD, MIRO | 6.3 | 6.7 |
+| amplifier tail | PBN, PBD, ATAIL | 0.5 | 0.4 |
+| replica | LOAD, UPPER, LOWER, TAIL | 1.3 | 1.0 |
+| switches and capacitor | sleep switches, VRFP capacitor | 0.0 | 0.0 |
+| reference fixture | the fixture's PMOS mirror | 2.2 | 2.3 |
+| every device at once | | 41.9 (10.5 %) | 26.3 (6.6 %) |
+
+The IREF diode and its mirror were one 0.4/0.5 µm finger each and are now one 0.67/1.0 µm finger each, and the level shifters went from two 0.5/0.13 µm fingers to two 0.67/0.5 µm fingers. In `signoff sim signoff/mcml.toml bias --corner tt` runs during the sizing, longer shifters (0.67/1.0 µm) took the phase margin with one buffer to 44.7° at tt, and longer sinks (0.4/1.0 µm) to 47.3°. In schematic simulations PMOS mirror devices of 1.0 µm length moved the swing 5 % low at tt and 10 % low at ss, and 17.6 % low at ss with an IREF diode and mirror of 0.67/2.0 µm as well, so those sizes were left. The cell grew from 60.48 to 63.36 µm wide (228.61 to 239.50 µm²).
+
+Over the 20 seeds of `hand-bias-mismatch-tt` the sigma reads 7.15 % before and 7.44 % after, because 20 samples give a sigma only to about 16 %. The swing sigma is still far above the 2 % that the library stage needs, and it stands in `signoff/pending`. Three mirror stages (REFD to UPN, UPD to UPS, VRFND to REFSINK) carry IREF to the target sink, and the VRFN diode must keep the unit tail's own 0.5/0.5 µm fingers, so it alone moves the swing by 2.4 %, above 2 % however large the other devices are drawn. Taking the target sink's gate from the IREF diode leaves a single stage, but in schematic simulations it put the swing 6.4 % high at ss, where the `rppd` sits at its worst-case corner and 125 °C, and the swing there now lands inside 5 % only because two errors cancel. On the extracted cell at ss the amplifier's mirror output works just below saturation (VDS 0.195 V against 0.212 V), so its gain falls to about 10 and the replica sits 27 mV (6.7 %) above the target, while the mirror chain gives a target 4.3 % low.
+
+`hand-bias-mismatch-sigma-tt` of `tests/hand.test` checks the sampled sigma against an estimate from the kit's mismatch coefficients (`sg13g2_moslv_mismatch.lib` and the `rppd` sheet spread of `resistors_mod_mismatch.lib`), the device areas and gm/I of each device from an operating point at tt. Each mirror stage adds gm/I times its threshold spread and its current factor, width and length spreads to the target current, and the shifters, their sinks, the pair and the mirror load add an offset. In a run of `tests/hand.test` on commit 00479a8 the estimate was 7.06 % against 7.44 % from the 20 samples. `hand-bias-amplifier-saturation-ss` reads the mirror output's VDS and saturation voltage at ss, and stays in `signoff/pending` until the amplifier keeps its gain there.
 
 ### Bias fixture
 
@@ -133,18 +163,18 @@ Every logic cell is characterised and simulated with VRFP and VRFN from `mcml_bi
 
 `tests/hand.test` checks the margin with one buffer against the overshoot of a 0.5 µA step drawn from VRFP, and the buffer's tail current against IREF times the mirror ratios of the extracted bias cell.
 
-The rows of the bias cell, from the bias bench in the sign-off run named in `doc/ci.rst`:
+The rows of the bias cell, from the bias bench in the full `signoff run signoff/mcml.toml` of commit 00479a8 on the build machine:
 
 | row | limit | tt | ss |
 |---|---|---|---|
-| `bias_swing` (`swing_error_pct`) | at most 5 % | 0.05 % | 2.29 % |
-| `bias_stability_small` (`pm_small_deg`) | at least 45° | 54.6° | 65.1° |
-| `bias_stability_large` (`pm_large_deg`) | at least 45° | 78.1° | 83.2° |
-| `bias_wake` (`wake_ns`) | at most 100 ns | 17.7 ns | 26.9 ns |
-| `bias_group_wake` (`group_wake_ns`) | at most 50 ns | 24.7 ns | 36.3 ns |
-| `bias_sleep` (`sleep_ratio`) | at most 1e-4 | 3.9e-6 | 4.9e-5 |
+| `bias_swing` (`swing_error_pct`) | at most 5 % | 0.38 % | 2.38 % |
+| `bias_stability_small` (`pm_small_deg`) | at least 45° | 49.8° | 58.9° |
+| `bias_stability_large` (`pm_large_deg`) | at least 45° | 76.1° | 80.3° |
+| `bias_wake` (`wake_ns`) | at most 100 ns | 17.5 ns | 23.2 ns |
+| `bias_group_wake` (`group_wake_ns`) | at most 50 ns | 21.3 ns | 26.6 ns |
+| `bias_sleep` (`sleep_ratio`) | at most 1e-4 | 4.0e-6 | 4.9e-5 |
 
-In the same run VRFP settles at 0.339 V at tt and 0.206 V at ss, and VRFN at 0.570 V and 0.615 V. The bias cell draws 207 µA from VDD awake at tt, the `SLEEPB` leakage state of its Liberty cell divided by VDD.
+In the same run VRFP settles at 0.337 V at tt and 0.202 V at ss, and VRFN at 0.572 V and 0.618 V. The bias cell draws 205 µA from VDD awake at tt, the `SLEEPB` leakage state of its Liberty cell divided by VDD. The run of 0814445 gave 54.6° for the margin with one buffer at tt, with the earlier sizes.
 
 ## Characterisation
 
@@ -221,6 +251,7 @@ The unit and the buffer's pair (four fingers of 0.5 µm at L = 0.13 µm) follow 
 | `tcl/slice` | slice template, generators and the Magic build script |
 | `tcl/loop` | netlist writer (the sizing loop is still to come) |
 | `tcl/char` | characteriser, Liberty reader, Verilog and datasheet writers |
+| `tcl/mismatch` | the bias cell's mismatch split by device group (`make mismatch`) |
 | `cells/CELL` | layout source and CDL of each cell |
 | `benches` | bias fixture and own ngspice benches for `signoff` |
 | `lef`, `lib`, `verilog` | committed views |
