@@ -3,7 +3,7 @@ CI stage times
 
 ``.ci/run`` prints the time of each stage as it ends. The table below keeps the times of one run against the budgets that the plan sets for the full library on 2 cores.
 
-The run is ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of commit fbb5e75, with a copy of the shared folder beside it, on 23 December 2026. ``taskset`` confined the run to 2 of the machine's 8 cores, so ``make`` started 2 characterisation workers. The run ended with ``SIGNOFF OPEN`` and ``CI PASSED``, with 663 tests passed and 9 failed, each of them a listed miss.
+The run is ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of commit 0141997, with a copy of the shared folder beside it, on 23 December 2026. ``taskset`` confined the run to 2 of the machine's 8 cores, so ``make`` started 2 characterisation workers. The run ended with ``SIGNOFF OPEN`` and ``CI PASSED``, with 712 tests passed and 10 failed, each of them a listed miss.
 
 .. list-table::
    :header-rows: 1
@@ -19,34 +19,34 @@ The run is ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean 
      - none
    * - GDS, LEF and CDL of every cell
      - ``layouts``
-     - 7 s
+     - 6 s
      - 2 min
    * - ``signoff extract`` of every cell
      - ``extracted``
-     - 13 s
+     - 14 s
      - 2 min
    * - characterisation at tt and ss
      - ``liberty``
-     - 518 s
+     - 605 s
      - 10 min
    * - Verilog models
      - ``models``
-     - 0 s
+     - 1 s
      - part of characterisation
    * - tcltest suites
      - ``suites``
-     - 321 s
+     - 351 s
      - 8 min
    * - ``signoff run``, whole
      - ``signoff``
-     - 658 s
+     - 638 s
      - 25 min
    * - demonstrator place and route, and its extraction
      - none yet
      - not run
      - 6 min
 
-Within ``signoff run``, the logic check took 460 s, the specification rows 628 s, the arcs check 600 s, the abutment check 106 s, the DRC 27 s and the two planted faults 29 s. The checks run in parallel, so their times add up to more than the stage. The whole of ``.ci/run`` took about 25 minutes. The arcs check now simulates more than twice the items of the CI run of 39011a7 (701 against 309), because every pair has arcs from both pins. The specification rows include the chain bench, one transient of ten three-stage chains at each corner, and the suites run that bench's deck once more at tt for ``hand-chain-tt``.
+Within ``signoff run``, the logic check took 430 s, the specification rows 592 s, the arcs check 609 s, the abutment check 119 s, the DRC 63 s and the two planted faults 28 s. The checks run in parallel, so their times add up to more than the stage. The whole of ``.ci/run`` took about 27 minutes. The characterisation stage passed its 10-minute budget by 5 s with four cells, and it stands in ``signoff/pending``. The arcs check now simulates more than twice the items of the CI run of 39011a7 (701 against 309), because every pair has arcs from both pins. The specification rows include the chain bench, one transient of ten three-stage chains at each corner, and the suites run that bench's deck once more at tt for ``hand-chain-tt``.
 
 Characterisation
 ----------------
@@ -65,7 +65,11 @@ The cost of a point is the time of all jobs, summed over both workers, over the 
      - Method
      - Stage
      - Cost of a point
-   * - the run above, clean clone of fbb5e75, 23 December 2026, with the thresholds and arcs of the chain timing model
+   * - the run above, clean clone of 0141997, 23 December 2026, with the bias cell sized for mismatch as the fixture
+     - present
+     - 605 s
+     - 1.393 s
+   * - ``.ci/run`` on a clean clone of fbb5e75 on the same machine, 23 December 2026, with the thresholds and arcs of the chain timing model
      - present
      - 518 s
      - 1.217 s
@@ -94,7 +98,7 @@ The cost of a point is the time of all jobs, summed over both workers, over the 
      - 755 s
      - 1.78 s
 
-The first five runs differ by up to 38 % with the same simulations on the same machine, so you should read each figure to about that spread. The run of fbb5e75 ramps each input over 2.5 slews, where the earlier runs ramped it over 1.67, because its slew thresholds span 40 % of the swing, not 60 %. The runs of 39011a7, ced6be7 and 92a2b11 ended with ``SIGNOFF OPEN`` and ``CI PASSED`` as well, and took about 17, 22 and 23 minutes.
+The first six runs differ by up to 42 % with nearly the same simulations on the same machine, so you should read each figure to about that spread. The run of fbb5e75 ramps each input over 2.5 slews, where the earlier runs ramped it over 1.67, because its slew thresholds span 40 % of the swing, not 60 %. The runs of 39011a7, ced6be7 and 92a2b11 ended with ``SIGNOFF OPEN`` and ``CI PASSED`` as well, and took about 17, 22 and 23 minutes.
 
 Where a transient spends its time
 ---------------------------------
@@ -230,6 +234,6 @@ The full library
      - 5012
      - 6862
 
-At 1.342 s a point, the slowest cost of the present method in the runs above, 2 workers need 3,363 s (56 minutes) for the 5,012 points and 4,604 s (77 minutes) for the 6,862 points. The earlier method cost 7 % more a point in the run of ec05949 than in the run of 23b0c51, so on that machine the estimate is about 60 and 82 minutes. The characteriser takes the arcs of a pair's twin from the same points as those of its true pin, so the library needs the 5,012 points of the first column. Either count is over the 10-minute budget by a factor of 6 to 8, and this stands in ``signoff/pending`` as ``plan:budget:characterisation``. Most of the cost that remains is the fixture, whose 80 devices outnumber the 16 to 32 of each cell built so far, and the operating point of each transient.
+At 1.393 s a point, the slowest cost of the present method in the runs above (the run of 0141997), 2 workers need 3,491 s (58 minutes) for the 5,012 points and 4,779 s (80 minutes) for the 6,862 points. The earlier method cost 7 % more a point in the run of ec05949 than in the run of 23b0c51, so on that machine the estimate is about 62 and 85 minutes. The characteriser takes the arcs of a pair's twin from the same points as those of its true pin, so the library needs the 5,012 points of the first column. Either count is over the 10-minute budget by a factor of 6 to 9, and this stands in ``signoff/pending`` as ``plan:budget:characterisation``. Most of the cost that remains is the fixture, whose 80 devices outnumber the 16 to 32 of each cell built so far, and the operating point of each transient.
 
 The largest time step of a transient is 20 ps. Both 10 ps and 20 ps were run on the XOR2's B arc at ss at four grid points (input slews of 10 and 200 ps, loads of 2 and 40 fF) on this machine on 23 December 2026, with other jobs sharing it. The 20 ps step gave delays within 0.3 ps and slews within 0.7 ps of the 10 ps step.
