@@ -151,7 +151,7 @@ A fault hunt against the plan's requirements covered the schematic of ``mcml_bia
      - Footers under those sinks and a header on the reference resistor. Not made yet.
      - ``hand-bias-sleep-ff_hot``, listed as ``test:hand.test:hand-bias-sleep-ff_hot``
    * - 3.6
-     - A bias cell put to sleep while its group is awake leaves both outputs of every cell near VDD, which the models do not show.
+     - A bias cell put to sleep while its group is awake leaves both outputs of every cell falling towards VSS, which the models do not show.
      - medium
      - The bias cell sleeps only after its group and wakes no later. The README states the order, and the sleep driver must build it in.
      - ``review:3.6``

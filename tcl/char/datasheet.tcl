@@ -444,7 +444,7 @@ proc mcml::char::datasheet {name settings} {
     if {[llength $ends] != 1} {
         error "the Liberty file's rising and falling output thresholds differ, so the SLEEPB arc has no single end"
     }
-    lappend lines "After SLEEPB rises, a block must wait for the wake-up settling time before it clocks data, because the SLEEPB arc in the Liberty files ends at the output threshold of $ends % of the swing and is therefore shorter." ""
+    lappend lines "The wake-up settling time holds only when the cell and its two loads are all that wake on their bias cell. When a larger group wakes, the charge of its load gates lifts VRFP, and the cells settle only after the bias loop has brought VRFP back, so in a group of 64 cells they are not settled after this time. After SLEEPB rises, a block must wait until its group has settled before it clocks data. The SLEEPB arc in the Liberty files ends at the output threshold of $ends % of the swing and is shorter still." ""
     lappend lines "The cell covers [significant $area 4] µm² (figure ``$name.area_um2`` of the same run)." ""
 
     # Compare with the kit's cell
@@ -746,7 +746,7 @@ proc mcml::char::bias_datasheet {settings} {
     lappend rows {{deep sleep} low low {leakage only, IREF blocked}}
     lappend lines {*}[rst_table {20 20 20 40} $rows] ""
     lappend lines "While the bias cell's SLEEPB is low, a footer under the reference diode and its mirror is off, so IREF has no path to VSS. VRFN is then pulled to VSS and VRFP to VDD, and the cell draws only leakage." ""
-    lappend lines "The bias cell may enter deep sleep only after its group's SLEEPB is low, and it must be awake again no later than the group. A cell that is awake while its bias cell sleeps sees VRFP at VDD and VRFN at VSS, so both its outputs stand near VDD and its level is invalid. The bias cell's SLEEPB is a net of its own and must not be joined to the SLEEPB of its group." ""
+    lappend lines "The bias cell may enter deep sleep only after its group's SLEEPB is low, and it must be awake again no later than the group. A cell that is awake while its bias cell sleeps sees VRFP at VDD and VRFN at VSS, so its loads and its tail are off, both its outputs fall towards VSS and its level is invalid. The bias cell's SLEEPB is a net of its own and must not be joined to the SLEEPB of its group." ""
 
     # Give the measured table
     lappend lines {*}[rst_heading "Measured performance" -]

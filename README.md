@@ -71,7 +71,7 @@ The outputs of a sleeping cell carry no valid level. While its inputs stay at MC
 | `mcml_xor2_1` | `MB` (B) | `MIDB` | `MA1` (A) to Y, `MAN1` (A_N) to Y_N |
 | `mcml_xor2_1` | `MBN` (B_N) | `MIDBN` | `MA2` (A) to Y_N, `MAN2` (A_N) to Y |
 
-The AND2's B_N current passes `MD`, an upper device held on, so every vector has two levels, as the replica has. The common source then stays put when B switches, and the low levels of Y agree between vectors. The B arcs are slower than the A arcs, because the lower pair's drain node must move before the upper pair takes the current, so a timing-critical signal should enter on A. The device lists are kept in `tcl/slice/stack.tcl` and the layout in `tcl/slice/stack_layout.tcl`.
+The AND2's B_N current passes `MD`, an upper device held on, so every vector has two levels, as the replica has. The common source then stays put when B switches, and the low levels of Y agree between vectors. The B arcs are slower than the A arcs, because the lower pair's drain node must move before the upper pair takes the current, so a timing-critical signal should enter on A. A path that must use B needs margin beyond its Liberty timing (see Characterisation). The device lists are kept in `tcl/slice/stack.tcl` and the layout in `tcl/slice/stack_layout.tcl`.
 
 In the layout the NMOS fingers stand in one row under the loads, and neighbouring devices share diffusion where their nets allow it. In the XOR2 the two upper pairs face each other with their Y_N halves, Y crosses the Y_N strap on Metal2 over the PMOS band, A and A_N cross one upper half each on Metal3 between the tracks, and the common source crosses on Metal3 under the VRFN track. No output runs beside a bias track. Every slice keeps a vertical Metal2 channel of at least 0.62 µm free over its whole height.
 
@@ -102,7 +102,7 @@ In the layout the NMOS fingers stand in one row under the loads, and neighbourin
 | VRFN | output | Metal3 track at y = 1.26 µm | analog |
 | VDD, VSS | supply | Metal1 rails as the kit's cells | 1.20 V, 0 V |
 
-While SLEEPB is low a footer under the reference diode and its mirror is off, so IREF has no path to VSS, whatever supply the reference runs from. VRFN is pulled to VSS and VRFP to VDD, and the cell draws only leakage. When SLEEPB rises it starts from that state with no current flowing, because the replica output then sits low and the amplifier can only pull VRFP down.
+While SLEEPB is low a footer under the reference diode and its mirror is off, so IREF has no path to VSS and the IREF pin rises to the reference's supply. The pin is the gate and drain of the reference diode, an `sg13_lv_nmos`, so the reference must run from a supply no higher than VDD. VRFN is pulled to VSS and VRFP to VDD, and the cell draws only leakage. When SLEEPB rises it starts from that state with no current flowing, because the replica output then sits low and the amplifier can only pull VRFP down.
 
 | mode | cells' SLEEPB | bias cell's SLEEPB | current |
 |---|---|---|---|
@@ -110,7 +110,7 @@ While SLEEPB is low a footer under the reference diode and its mirror is off, so
 | light sleep | low | high | the bias cell only |
 | deep sleep | low | low | leakage only, IREF blocked |
 
-The bias cell may enter deep sleep only after its group's SLEEPB is low, and it must be awake again no later than the group. A cell that is awake while its bias cell sleeps sees VRFP at VDD and VRFN at VSS, so both its outputs stand near VDD and its level is invalid. The bias cell's SLEEPB is a net of its own and is never joined to the SLEEPB of its group. Its SLEEPB track lies at the height of the slices' SLEEPB track, so a block must not bridge the bias cell's track piece to a neighbouring slice's. The cell is 63.36 µm wide, and its Liberty cell is marked `dont_use`, because it has no logic.
+The bias cell may enter deep sleep only after its group's SLEEPB is low, and it must be awake again no later than the group. A cell that is awake while its bias cell sleeps sees VRFP at VDD and VRFN at VSS, so its loads and its tail are off, both its outputs fall towards VSS and its level is invalid. The bias cell's SLEEPB is a net of its own and is never joined to the SLEEPB of its group. Its SLEEPB track lies at the height of the slices' SLEEPB track, so a block must not bridge the bias cell's track piece to a neighbouring slice's. The cell is 63.36 µm wide, and its Liberty cell is marked `dont_use`, because it has no logic.
 
 The swing target is the sum of a resistor drop and the amplifier's offset. The drop follows the rppd sheet resistance, which the kit's worst-case resistor corner raises from 260 to 286 ohm per square (10 %) before the rise with temperature, and the offset differs between the corners. The resistor length was chosen in schematic simulations to centre the replica swing between tt and ss, so the swing also moves with the supply alone. `tests/hand.test` probes the extracted cell off the sign-off corners. In a run of `tests/hand.test` on commit 00479a8 on the build machine it found the replica swing 3.42 % low at 1.08 V with typical devices at 25 °C, and 2.52 % low at ff_hot. With one process corner and another resistor corner the swing leaves 5 %, and those cases stand in `signoff/pending`.
 
@@ -198,7 +198,7 @@ An arc is run in two ngspice sessions. The first, the probe, runs the fastest sl
 
 Each output's swing for the delay and slew thresholds runs between its settled levels, which two operating points of every arc give with the related input low and high. An MCML output can pass its final level and creep back over several nanoseconds, for example as the bias loop recovers, so a level read at the end of the transient window would shift the slew thresholds. Where the side states of a pin turn an output over in opposite senses, as in the XOR2, the arc is written as `non_unate` with the slowest edge of the side states at each point.
 
-The thresholds and the arcs from both pins of a pair make Liberty time real chains, as the chain bench below measures. In a chain the pin of a pair that rises is fast and the pin that falls is slow, because the falling output approaches a load that works near saturation. The pair therefore crosses when both pins stand near 65 % of their swing, so an output threshold of 65 % stamps each output close to the time its pair crosses, and both pins of the next stage arrive together. The receiving cell switches at that crossing, which the characteriser's mirrored ramps place at the 50 % point of both inputs. The slew between 50 % and 90 % measures the part of each edge around the crossing, where a rising and a falling output move at rates within about a third of each other, and leaves out the slow tail of the fall. The arc from the twin pin gives OpenSTA the later of the two arrivals of a pair, so a pair whose pins do not arrive together is timed from the later one.
+The thresholds and the arcs from both pins of a pair make Liberty time chains of one cell kind driven by a straight ramp, as the chain bench below measures. In a chain the pin of a pair that rises is fast and the pin that falls is slow, because the falling output approaches a load that works near saturation. The pair therefore crosses when both pins stand near 65 % of their swing, so an output threshold of 65 % stamps each output close to the time its pair crosses, and both pins of the next stage arrive together. The receiving cell switches at that crossing, which the characteriser's mirrored ramps place at the 50 % point of both inputs. The slew between 50 % and 90 % measures the part of each edge around the crossing, where a rising and a falling output move at rates within about a third of each other, and leaves out the slow tail of the fall. The arc from the twin pin gives OpenSTA the later of the two arrivals of a pair, so a pair whose pins do not arrive together is timed from the later one. A path through the B pairs of two-level cells driven by MCML cells is timed optimistically by OpenSTA, past the −5 % of the specification's chain rows. The lower pair switches on the lower part of the incoming edge, which an MCML output reaches later than a straight ramp of the same 50 to 90 % slew, and that slew does not show it.
 
 An MCML cell draws its tail current whether or not it switches. The internal energy is therefore negative, and it cancels the load energy that a timing tool adds at every output edge. A delay at a slow input edge can be negative, because the output passes its delay threshold before the input reaches the middle of its swing.
 
